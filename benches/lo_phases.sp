@@ -1,0 +1,48 @@
+lo_phases: LO generator phases, overlap, skew, edges and power at 1.2 GHz clk2x
+
+.param fclk=1.2g period={1/fclk} edge=60p duty=0.5
+.param release=2.1n
+
+.include build/netlist/lo_generator.spice
+
+* supplies: the generator alone on vdd_lo, so that its current is its power
+vlo vdd_lo 0 {vdd}
+vcm channel 0 {vdd/2}
+
+* clk2x from 50 ohm, 60 ps edges; duty is measured at mid-swing
+vclk clock_source 0 pulse(0 {vdd} 0.3n {edge} {edge} {duty*period-edge} {period})
+rclk clock_source clk2x 50
+
+* lo_reset held through the operating point, released between clk2x edges
+vreset reset_source 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+rreset reset_source lo_reset 50
+
+xlo clk2x lo_reset lo0 lo1 lo2 lo3 vdd_lo 0 lo_generator
+
+* mixer switch gates, 30 a phase, channel at vdd/2, and wire
+.subckt switch_load gate channel
+* one device with m=30: a gate load needs no mismatch draw of its own
+xswitch channel gate channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=30 m=30
+cwire gate 0 0.3p
+.ends
+xload0 lo0 channel switch_load
+xload1 lo1 channel switch_load
+xload2 lo2 channel switch_load
+xload3 lo3 channel switch_load
+
+.options klu
+.save v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 5p 11.8n 0 20p
+wrdata lo_phases_50.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+alterparam duty=0.49
+reset
+tran 5p 11.8n 0 20p
+wrdata lo_phases_49.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+.endc
+
+.end

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The receiver plan was reviewed before design by reviewers who worked concrete cases through it by hand,
+and a second set of cases was raised later from the specification and the plan alone. Each case that held
+is listed with its fix and the test or run that covers it. A case whose part is not built yet stays on
+signoff/pending until that part lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A noise figure taken from one frozen-switch .noise run at 20 MHz sees each 30 pF input capacitor
+       as 265 ohm, so the source term drops by about 9 dB and the estimate reads near 15 dB.
+     - serious
+     - Split estimate. Source, capacitor, RF and LNTA terms come from the frozen run at LO + 20 MHz as
+       current into the switch path. Switch, TIA and RFB terms come from the run at 20 MHz and are referred
+       through the 25% mixer factor, with 0.9 dB added for harmonic folding.
+     - ``nf_dsb_db`` test on a resistor-only network with a figure worked by hand; the noise bench.
+   * - DR-2
+     - At -40 dBm with the tone at the LO every state is a DC vector of a few tens of mV, and a TIA offset of
+       a few mV reads as 10 to 25 degrees of phase error.
+     - serious
+     - Tone at -25 dBm. The mean of the eight measured vectors (the ideal ones sum to zero) is subtracted
+       before the angles are taken, and the bench prints the offset it removed.
+     - ``phase_error_deg`` tests (offset of 0.3 of the signal gives 0 degrees, a planted 4 degree error is
+       still found); the phase bench prints ``offset_mv``.
+   * - DR-3
+     - With the attenuator set for the quadrant weights, an interferer needing 45 degrees leaves a residual
+       of 0.3 and about 10 dB of rejection.
+     - serious
+     - The calibration picks the longest code near the estimated angle, re-steps the attenuator for its
+       magnitude and searches neighbouring codes with one attenuator step either way.
+     - Not built yet (model and calibration); listed on signoff/pending.
+   * - DR-4
+     - At the slow corner with \|w\| = 1 the slices' currents cancel in the TIA, each LNTA loses the TIA
+       impedance from its load, and the input resistance rises towards 80 to 100 ohm.
+     - serious
+     - TIA input impedance of at most 20 ohm at 20 MHz as the TIA target, and the s11 bench steps code 0
+       and \|w\| = 1 at every LO.
+     - The s11 bench at every corner; ``zin_ohm`` of the tia_loop bench.
+   * - DR-5
+     - A self-biased inverter at 0.2 mA gives at most 2 mS, and with the TIA's finite transimpedance the
+       conversion gain is near 9 dB at the slow corner.
+     - serious
+     - 0.33 mA per LNTA inverter, RFB about 800 ohm with CFB about 1.9 pF, and at least 11.5 dB of
+       schematic gain as the slow-corner target.
+     - The lnta_op bench prints gm per inverter at each corner; the conversion bench at slow.
+   * - DR-6
+     - With the highest tone at 90 MHz and the pole near 100 to 130 MHz no tone pair brackets the -3 dB
+       point, so the bandwidth is missing or extrapolated at two corners.
+     - serious
+     - Tones up to LO + 250 MHz, and interpolation only between bracketing tones. A response with no
+       bracketing pair fails.
+     - ``bandwidth_hz`` tests on single poles at 40, 100 and 200 MHz and on the no-bracket case.
+   * - DR-7
+     - Two copies on one clk2x whose lo_reset releases are 20 ps apart can start half an LO period apart,
+       so a stored cancellation weight adds the interferer instead of cancelling it.
+     - serious
+     - A flop on clk2x inside the LO generator retimes lo_reset. The datasheet states its setup and hold
+       window against clk2x.
+     - The lo_alignment bench and its project row at every corner.
+   * - DR-8
+     - Breaking one slice's common-mode loop while fourteen hold the shared node makes the loop gain read
+       about 5 dB low, so the LNTA common-mode margin looks better than it is.
+     - moderate
+     - The stability bench breaks the common-mode loops of all fifteen slices together.
+     - The stability bench; one run with every slice's common-mode compensation halved, recorded in the
+       design notes.
+   * - DR-9
+     - The whole CI at the extracted-netlist rate needs about 240 CPU-minutes, over the time limit on a
+       small machine.
+     - serious
+     - KLU and a 20 ps maximum step in transients, start-up at LO 0.4 GHz, planted circuit faults aimed at
+       the stability and function rows only.
+     - One timed CI run in a clean clone, with its wall time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - If both model instances see the interferer with the same phase, the cancelling weight is an exact
+       code and the I/Q images cancel too, so rejection passes at its easiest angle only.
+     - serious
+     - Each of the 100 draws also draws the interferer's relative phase uniformly over 360 degrees and its
+       level over at least one attenuator step, and image power counts in the residual.
+     - Not built yet (model); the rule is on signoff/pending.
+   * - R2-2
+     - Near 45 degrees the longest code is 3 dB short of a quadrant weight, so the calibration would need
+       negative attenuation, which real hardware does not have.
+     - serious
+     - The modelled attenuator has 0 dB as its minimum, and at least 4 dB of level is reserved in the
+       cancellation path.
+     - Not built yet (model); the rule is on signoff/pending.
+   * - R2-3
+     - A start-up row measured against each common mode's own final value passes when vcm is still
+       creeping (a 5 us divider) or a CMFB latches in a dead state.
+     - serious
+     - The vcm divider settles in about 16 ns (10 kohm legs, 3.2 pF). The start-up bench takes its final
+       values from the converged operating point at full supply, requires that point near vdd/2, and fails
+       when a common mode ends more than 20 mV from it.
+     - The startup bench at every corner and its mismatch samples.
+   * - R2-4
+     - The divider uses both clk2x edges, so a 45% clock makes phase widths of 22.5% and 27.5% and an I/Q
+       gain error of 1.4 dB that the phase row cannot see.
+     - moderate
+     - clk2x has a stated duty-cycle range of 49 to 51%. The lo_phases bench runs at 49% and prints the I/Q
+       gain error and image that result, and the model is to take its I/Q imbalance from that end.
+     - The lo_phases bench; the model part is on signoff/pending.

@@ -1,0 +1,1 @@
+"""Musaro receiver: measurement, model and calibration code."""

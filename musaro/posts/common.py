@@ -1,0 +1,38 @@
+"""Helpers shared by the receiver benches' post scripts."""
+
+import os
+import sys
+from pathlib import Path
+
+from musaro.measure import MeasureError
+from musaro.waves import WaveError, read_wrdata, vector
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply_volts():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise WaveError("SIGNOFF_VDD is not set to a number") from None
+
+
+def load(name, *names):
+    """Read NAME.dat from the run folder and return the named vectors in order."""
+    path = run_dir() / f"{name}.dat"
+    vectors = read_wrdata(path)
+    return [vector(vectors, item, path) for item in names]
+
+
+def main(measure):
+    """Run one post script, turning a failed measurement into a non-zero exit."""
+    try:
+        measure()
+    except (WaveError, MeasureError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

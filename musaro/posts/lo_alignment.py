@@ -1,0 +1,93 @@
+"""Counts the trials in which two LO generators on one clk2x start out of phase."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from musaro import lo
+from musaro.waves import WaveError, emit, read_wrdata, vector
+
+# lo_reset setup and hold against the clk2x rising edge at the pins, in ps
+# (release minus edge): release sweeps put the retiming flop's decision point
+# between -48 ps (ss, -20 C) and -11 ps (ff, 85 C), and 20 ps is added on
+# each side for mismatch and slower logic edges
+RESET_WINDOW_PS = (-70.0, 10.0)
+
+TRIALS = 8
+COPIES = ("a", "b")
+
+
+def load():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise WaveError("SIGNOFF_DIR is not set")
+    path = Path(os.environ["SIGNOFF_DIR"]) / "lo_alignment.dat"
+    vectors = read_wrdata(path)
+    names = ["time", "v(clk2x)", "v(vdd_lo)"]
+    names += [f"v(lo_reset_{copy})" for copy in COPIES]
+    names += [f"v(lo{index}_{copy})" for copy in COPIES for index in range(4)]
+    return {name: vector(vectors, name, path) for name in names}
+
+
+def edge_offset(time, edges, period):
+    """Signed time from the nearest clk2x rising edge, within half a period."""
+    nearest = edges[np.argmin(np.abs(edges - time))]
+    offset = time - nearest
+    if abs(offset) > period / 2 * (1 + 1e-6):
+        raise lo.LoError(f"no clk2x edge within half a period of {time:g} s")
+    return offset
+
+
+def measure(run):
+    t = run["time"]
+    vdd = float(np.median(run["v(vdd_lo)"]))
+    level = vdd / 2
+    edges = lo.crossings(t, run["v(clk2x)"], level, 1)
+    if len(edges) < 2:
+        raise lo.LoError("clk2x has fewer than two rising edges")
+    clock_period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    period = 2 * clock_period
+
+    releases = {}
+    for copy in COPIES:
+        releases[copy] = lo.crossings(t, run[f"v(lo_reset_{copy})"], level, -1)
+        if len(releases[copy]) != TRIALS:
+            raise lo.LoError(f"lo_reset_{copy} is released {len(releases[copy])} times, "
+                             f"{TRIALS} expected")
+    phases = {copy: [run[f"v(lo{index}_{copy})"] for index in range(4)] for copy in COPIES}
+
+    low, high = (value * 1e-12 for value in RESET_WINDOW_PS)
+    misaligned = 0
+    inside = 0
+    for trial in range(TRIALS):
+        offsets = [edge_offset(releases[copy][trial], edges, clock_period) for copy in COPIES]
+        in_window = any(low <= offset <= high for offset in offsets)
+
+        # both copies have started three clk2x periods after the later release
+        start = max(releases[copy][trial] for copy in COPIES) + 3 * clock_period
+        quarters = lo.start_offset(t, phases["a"], phases["b"], level, period,
+                                   start, start + period)
+        print(f"trial {trial}: releases {offsets[0] * 1e12:+.1f} and {offsets[1] * 1e12:+.1f} ps "
+              f"from clk2x, {'inside' if in_window else 'outside'} the window, "
+              f"copy b {quarters} quarters behind")
+        if in_window:
+            inside += 1
+        elif quarters != 0:
+            misaligned += 1
+
+    print(f"stated window {RESET_WINDOW_PS[0]:+.0f} to {RESET_WINDOW_PS[1]:+.0f} ps")
+    emit("misaligned_starts", misaligned)
+    emit("window_trials", inside)
+
+
+def main():
+    try:
+        measure(load())
+    except (WaveError, lo.LoError) as error:
+        print(f"lo_alignment: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,76 @@
+"""Double-sideband noise figure estimate from the frozen-switch .noise runs."""
+
+import os
+
+import numpy as np
+
+from musaro import measure
+from musaro.posts.common import main, run_dir
+from musaro.waves import WaveError, emit, read_wrdata, vector
+
+# substrings of the instance path, which for a top-level bench element is its bare name
+GROUPS = {
+    "source": ["rsp", "rsn"],
+    "front": [".xlnta.", ".xbias.", ".xcin"],
+    "back": [".xmix.", ".xsel.", ".xtia_", ".xdec", ".xlo."],
+    "bench": ["rclk", "rrst", "rc8_", "rc4_", "rc2_", "rc1_", "xrn_", "xrv_"],
+}
+POLY = ["bias"]
+# a kit resistor whose noise is off by more than this is not trusted in .noise
+POLY_TOLERANCE = 0.1
+
+
+def contributions(path):
+    data = read_wrdata(path)
+    terms = {name: value[-1] for name, value in data.items() if name != "frequency"}
+    if not any(name.startswith("onoise") for name in terms):
+        raise WaveError(f"{path}: no per-device noise terms")
+    return measure.classify_noise(terms, GROUPS)
+
+
+def magnitude(path, plus, minus):
+    data = read_wrdata(path)
+    return float(np.abs(vector(data, plus, path)[-1] - vector(data, minus, path)[-1]))
+
+
+def channel(name, inputs, outputs):
+    folder = run_dir()
+    front_end = contributions(folder / f"noise_a_{name}.dat")
+    back_end = contributions(folder / f"noise_b_{name}.dat")
+    z_node = magnitude(folder / f"noise_z_{name}_a.dat", *inputs)
+    z_t = magnitude(folder / f"noise_z_{name}_b.dat", *outputs)
+    return front_end, back_end, z_node, z_t
+
+
+def poly_check():
+    folder = run_dir()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    for name in POLY:
+        current = read_wrdata(folder / "noise_poly_r.dat")
+        resistance = 1.0 / abs(float(vector(current, f"i(vrv_{name})")[-1]))
+        spectrum = read_wrdata(folder / "noise_poly.dat")
+        ratio = measure.noise_power_check(float(vector(spectrum, "onoise_spectrum")[-1]), resistance, temp)
+        if abs(ratio - 1) > POLY_TOLERANCE:
+            raise measure.MeasureError(f"poly resistor {name}: noise is {ratio:.3f} of 4kTR")
+        emit(f"poly_{name}_noise_ratio", ratio)
+
+
+def run():
+    poly_check()
+    results = {
+        "i": channel("i", ("v(i_p)", "v(i_n)"), ("v(out_ip)", "v(out_in)")),
+        "q": channel("q", ("v(q_p)", "v(q_n)"), ("v(out_qp)", "v(out_qn)")),
+    }
+    # the frozen phase feeds one tia only; that is the channel whose source term is larger
+    active = max(results, key=lambda name: results[name][0]["source"])
+    front_end, back_end, z_node, z_t = results[active]
+    figure = measure.nf_dsb_db(front_end["source"], front_end["front"], back_end["back"], z_node, z_t)
+
+    emit("nf_dsb_db", figure)
+    emit("nf_front_db", 10 * np.log10(1 + front_end["front"] / front_end["source"]))
+    emit("z_node_ohm", z_node)
+    emit("z_t_ohm", z_t)
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,45 @@
+"""Phase error of the eight weights and the offset removed from them."""
+
+import numpy as np
+
+from musaro import measure
+from musaro.posts.common import load, main
+from musaro.waves import emit
+
+STATE_ENDS_S = 60e-9 + 30e-9 * np.arange(8)
+AVERAGE_S = 10e-9
+
+# group codes (8, 4, 2, 1) of the eight states, in the order the deck steps them
+STATES = [(0, 0, 0, 0), (1, 1, 1, 1), (2, 2, 2, 2), (3, 3, 3, 3),
+          (0, 1, 1, 1), (1, 2, 2, 2), (2, 3, 3, 3), (3, 0, 0, 0)]
+
+
+def weight(codes):
+    return sum(size * 1j ** code for size, code in zip((8, 4, 2, 1), codes))
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples between {start} and {stop} s")
+    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def run():
+    time, ip, in_, qp, qn = load("phase", "time", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
+    if time[-1] < STATE_ENDS_S[-1] - 1e-12:
+        raise measure.MeasureError(f"record ends at {time[-1]} s, before the last state")
+
+    states = np.array([window_mean(time, ip - in_, end - AVERAGE_S, end)
+                       + 1j * window_mean(time, qp - qn, end - AVERAGE_S, end)
+                       for end in STATE_ENDS_S])
+    ideal = np.array([weight(codes) for codes in STATES])
+    error, offset = measure.phase_error_deg(states, ideal)
+
+    emit("phase_error_deg", error)
+    emit("offset_mv", abs(offset) * 1e3)
+    emit("state_min_mv", np.min(np.abs(states - offset)) * 1e3)
+
+
+if __name__ == "__main__":
+    main(run)

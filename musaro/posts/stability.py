@@ -1,0 +1,58 @@
+"""Phase margins of the tia, lnta and common-mode loops from double injection."""
+
+import numpy as np
+
+from musaro import measure
+from musaro.posts.common import main, run_dir
+from musaro.waves import emit, read_wrdata, vector
+
+SLICES = 15
+
+
+def read_loop(path, forward, ret, source, differential):
+    """Frequency, forward and return voltages, and the current into the return side."""
+    data = read_wrdata(path)
+
+    def combine(names):
+        values = [vector(data, name, path) for name in names]
+        return values[0] - values[1] if differential else sum(values)
+
+    return (vector(data, "frequency", path).real,
+            combine([f"v({name})" for name in forward]),
+            combine([f"v({name})" for name in ret]),
+            combine([f"i({name})" for name in source]))
+
+
+def margin(loop, forward, ret, source, injected, differential=False):
+    folder = run_dir()
+    freq, v_x, v_y, _ = read_loop(folder / f"stability_{loop}_v.dat", forward, ret, source, differential)
+    freq_i, _, _, i_y = read_loop(folder / f"stability_{loop}_i.dat", forward, ret, source, differential)
+    if freq.shape != freq_i.shape or not np.allclose(freq, freq_i):
+        raise measure.MeasureError(f"{loop}: the two injections use different frequencies")
+    # the series sources carry i_y away from the node into the return side,
+    # which is the loop direction reversed, hence the sign of t_i
+    t_v = -v_y / v_x
+    t_i = i_y / (injected - i_y)
+    return measure.phase_margin_deg(freq, measure.loop_gain(t_v, t_i))
+
+
+def run():
+    tia = min(margin(f"tia_{side}", [f"{side}_p", f"{side}_n"], [f"{side}fb_p", f"{side}fb_n"],
+                     [f"vt{side}_p", f"vt{side}_n"], 1.0, differential=True)
+              for side in ("i", "q"))
+    tia_cm = min(margin(f"tia_{side}_cm", [f"{side}cm_ctl"], [f"{side}cm_out"], [f"vc{side}"], 1.0)
+                 for side in ("i", "q"))
+    lnta = margin("lnta", ["rx_p", "rx_n"], ["lfb_p", "lfb_n"], ["vl_p", "vl_n"], 1.0,
+                  differential=True)
+    slices = range(1, SLICES + 1)
+    lnta_cm = margin("lnta_cm", [f"lcm_ctl{k}" for k in slices], [f"lcm_out{k}" for k in slices],
+                     [f"vlc{k}" for k in slices], float(SLICES))
+
+    emit("tia_margin_deg", tia)
+    emit("tia_cm_margin_deg", tia_cm)
+    emit("lnta_margin_deg", lnta)
+    emit("lnta_cm_margin_deg", lnta_cm)
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,88 @@
+* musaro receiver: fifteen slices, two tias, lo generator, decoders, bias
+
+* the stability bench opens every loop here; musaro below closes them
+.subckt musaro_open in_p in_n clk2x lo_reset phase8_1 phase8_0 phase4_1 phase4_0 phase2_1 phase2_0 phase1_1 phase1_0 out_ip out_in out_qp out_qn vdd vss
++ rx_p rx_n lfb_p lfb_n i_p i_n ifb_p ifb_n q_p q_n qfb_p qfb_n icm_out icm_ctl qcm_out qcm_ctl
++ lcm_out1 lcm_ctl1 lcm_out2 lcm_ctl2 lcm_out3 lcm_ctl3 lcm_out4 lcm_ctl4 lcm_out5 lcm_ctl5
++ lcm_out6 lcm_ctl6 lcm_out7 lcm_ctl7 lcm_out8 lcm_ctl8 lcm_out9 lcm_ctl9 lcm_out10 lcm_ctl10
++ lcm_out11 lcm_ctl11 lcm_out12 lcm_ctl12 lcm_out13 lcm_ctl13 lcm_out14 lcm_ctl14 lcm_out15 lcm_ctl15
+
+* input coupling, 30.9 pF mim a side
+xcin_p in_p rx_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+xcin_n in_n rx_n sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+
+* bias and clocks
+xbias vcm vdd vss bias
+xlo clk2x lo_reset lo0 lo1 lo2 lo3 vdd vss lo_generator
+xdec8 phase8_0 phase8_1 sel8_0 sel8_1 sel8_2 sel8_3 vdd vss phase_decoder
+xdec4 phase4_0 phase4_1 sel4_0 sel4_1 sel4_2 sel4_3 vdd vss phase_decoder
+xdec2 phase2_0 phase2_1 sel2_0 sel2_1 sel2_2 sel2_3 vdd vss phase_decoder
+xdec1 phase1_0 phase1_1 sel1_0 sel1_1 sel1_2 sel1_3 vdd vss phase_decoder
+
+* slice column, groups interleaved so each has its centroid at the middle
+xs1 rx_p rx_n lfb_p lfb_n lcm_out1 lcm_ctl1 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs2 rx_p rx_n lfb_p lfb_n lcm_out2 lcm_ctl2 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs3 rx_p rx_n lfb_p lfb_n lcm_out3 lcm_ctl3 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs4 rx_p rx_n lfb_p lfb_n lcm_out4 lcm_ctl4 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs5 rx_p rx_n lfb_p lfb_n lcm_out5 lcm_ctl5 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs6 rx_p rx_n lfb_p lfb_n lcm_out6 lcm_ctl6 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs7 rx_p rx_n lfb_p lfb_n lcm_out7 lcm_ctl7 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs8 rx_p rx_n lfb_p lfb_n lcm_out8 lcm_ctl8 lo0 lo1 lo2 lo3 sel1_0 sel1_1 sel1_2 sel1_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs9 rx_p rx_n lfb_p lfb_n lcm_out9 lcm_ctl9 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs10 rx_p rx_n lfb_p lfb_n lcm_out10 lcm_ctl10 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs11 rx_p rx_n lfb_p lfb_n lcm_out11 lcm_ctl11 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs12 rx_p rx_n lfb_p lfb_n lcm_out12 lcm_ctl12 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs13 rx_p rx_n lfb_p lfb_n lcm_out13 lcm_ctl13 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs14 rx_p rx_n lfb_p lfb_n lcm_out14 lcm_ctl14 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs15 rx_p rx_n lfb_p lfb_n lcm_out15 lcm_ctl15 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+
+* baseband tias
+xtia_i i_p i_n ifb_p ifb_n out_ip out_in icm_out icm_ctl vcm vdd vss tia
+xtia_q q_p q_n qfb_p qfb_n out_qp out_qn qcm_out qcm_ctl vcm vdd vss tia
+
+* estimated wire loads
+* lo: 450 um of shielded metal along the column plus 150 um from the generator, about 0.5 fF/um
+cw_lo0 lo0 vss 0.3p
+cw_lo1 lo1 vss 0.3p
+cw_lo2 lo2 vss 0.3p
+cw_lo3 lo3 vss 0.3p
+* select: each line runs the 450 um column at about 0.2 fF/um
+cw_sel8_0 sel8_0 vss 0.1p
+cw_sel8_1 sel8_1 vss 0.1p
+cw_sel8_2 sel8_2 vss 0.1p
+cw_sel8_3 sel8_3 vss 0.1p
+cw_sel4_0 sel4_0 vss 0.1p
+cw_sel4_1 sel4_1 vss 0.1p
+cw_sel4_2 sel4_2 vss 0.1p
+cw_sel4_3 sel4_3 vss 0.1p
+cw_sel2_0 sel2_0 vss 0.1p
+cw_sel2_1 sel2_1 vss 0.1p
+cw_sel2_2 sel2_2 vss 0.1p
+cw_sel2_3 sel2_3 vss 0.1p
+cw_sel1_0 sel1_0 vss 0.1p
+cw_sel1_1 sel1_1 vss 0.1p
+cw_sel1_2 sel1_2 vss 0.1p
+cw_sel1_3 sel1_3 vss 0.1p
+* input: the column to fifteen lnta gates, 450 um at about 0.3 fF/um
+cw_rx_p rx_p vss 0.15p
+cw_rx_n rx_n vss 0.15p
+* tia inputs: the column to fifteen select blocks, 450 um at about 0.3 fF/um
+cw_i_p i_p vss 0.15p
+cw_i_n i_n vss 0.15p
+cw_q_p q_p vss 0.15p
+cw_q_n q_n vss 0.15p
+* baseband outputs: 100 um to the output pins
+cw_out_ip out_ip vss 0.02p
+cw_out_in out_in vss 0.02p
+cw_out_qp out_qp vss 0.02p
+cw_out_qn out_qn vss 0.02p
+.ends musaro_open
+
+.subckt musaro in_p in_n clk2x lo_reset phase8_1 phase8_0 phase4_1 phase4_0 phase2_1 phase2_0 phase1_1 phase1_0 out_ip out_in out_qp out_qn vdd vss
+xcore in_p in_n clk2x lo_reset phase8_1 phase8_0 phase4_1 phase4_0 phase2_1 phase2_0 phase1_1 phase1_0 out_ip out_in out_qp out_qn vdd vss
++ rx_p rx_n rx_p rx_n i_p i_n i_p i_n q_p q_n q_p q_n icm icm qcm qcm
++ lcm1 lcm1 lcm2 lcm2 lcm3 lcm3 lcm4 lcm4 lcm5 lcm5
++ lcm6 lcm6 lcm7 lcm7 lcm8 lcm8 lcm9 lcm9 lcm10 lcm10
++ lcm11 lcm11 lcm12 lcm12 lcm13 lcm13 lcm14 lcm14 lcm15 lcm15
++ musaro_open
+.ends musaro
