@@ -59,6 +59,15 @@ cl_qn out_qn 0 1p
 xrn_bias rn_bias 0 0 sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
 xrv_bias rv_bias 0 0 sky130_fd_pr__res_high_po W=1 L=30 mult=1 m=1
 vrv_bias rv_bias 0 1
+xrn_rf rn_rf 0 0 sky130_fd_pr__res_high_po W=1.41 L=5.75 mult=1 m=1
+xrv_rf rv_rf 0 0 sky130_fd_pr__res_high_po W=1.41 L=5.75 mult=1 m=1
+vrv_rf rv_rf 0 1
+xrn_rfb rn_rfb 0 0 sky130_fd_pr__res_high_po W=2.85 L=5.75 mult=1 m=1
+xrv_rfb rv_rfb 0 0 sky130_fd_pr__res_high_po W=2.85 L=5.75 mult=1 m=1
+vrv_rfb rv_rfb 0 1
+xrn_tail rn_tail 0 0 sky130_fd_pr__res_high_po W=0.35 L=16 mult=1 m=1
+xrv_tail rv_tail 0 0 sky130_fd_pr__res_high_po W=0.35 L=16 mult=1 m=1
+vrv_tail rv_tail 0 1
 
 .control
 set num_threads=1
@@ -66,7 +75,7 @@ set wr_vecnames
 set wr_singlescale
 set sqrnoise
 op
-wrdata noise_poly_r.dat i(vrv_bias)
+wrdata noise_poly_r.dat i(vrv_bias) i(vrv_rf) i(vrv_rfb) i(vrv_tail)
 
 * front end at lo + 20 MHz, seen at the tia inputs
 noise v(i_p, i_n) vsp lin 1 620e6 620e6 1
@@ -86,7 +95,16 @@ destroy all
 
 * poly resistor check at 1 MHz
 noise v(rn_bias) vsp lin 1 1e6 1e6 1
-wrdata noise_poly.dat onoise_spectrum
+wrdata noise_poly_bias.dat onoise_spectrum
+destroy all
+noise v(rn_rf) vsp lin 1 1e6 1e6 1
+wrdata noise_poly_rf.dat onoise_spectrum
+destroy all
+noise v(rn_rfb) vsp lin 1 1e6 1e6 1
+wrdata noise_poly_rfb.dat onoise_spectrum
+destroy all
+noise v(rn_tail) vsp lin 1 1e6 1e6 1
+wrdata noise_poly_tail.dat onoise_spectrum
 destroy all
 
 * impedance at the tia inputs and transimpedance to the outputs

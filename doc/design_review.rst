@@ -25,7 +25,9 @@ First review
      - Split estimate. Source, capacitor, RF and LNTA terms come from the frozen run at LO + 20 MHz as
        current into the switch path. Switch, TIA and RFB terms come from the run at 20 MHz and are referred
        through the 25% mixer factor, with 0.9 dB added for harmonic folding.
-     - ``nf_dsb_db`` test on a resistor-only network with a figure worked by hand; the noise bench.
+     - ``nf_dsb_db`` test on a resistor-only network with a figure worked by hand; the noise bench
+       (10.4 dB at tt). One run with the input capacitors doubled moved the figure by 0.33 dB, over the
+       0.3 dB asked, and is a listed miss (design notes).
    * - DR-2
      - At -40 dBm with the tone at the LO every state is a DC vector of a few tens of mV, and a TIA offset of
        a few mV reads as 10 to 25 degrees of phase error.
@@ -74,8 +76,9 @@ First review
        about 5 dB low, so the LNTA common-mode margin looks better than it is.
      - moderate
      - The stability bench breaks the common-mode loops of all fifteen slices together.
-     - The stability bench; one run with every slice's common-mode compensation halved, recorded in the
-       design notes.
+     - The stability bench. One run with every slice's common-mode capacitor halved raised the margin
+       from 102.8 to 103.4 degrees instead of lowering it, because that capacitor is not what sets the
+       loop's margin. It is a listed miss (design notes).
    * - DR-9
      - The whole CI at the extracted-netlist rate needs about 240 CPU-minutes, over the time limit on a
        small machine.

@@ -15,7 +15,7 @@ GROUPS = {
     "back": [".xmix.", ".xsel.", ".xtia_", ".xdec", ".xlo."],
     "bench": ["rclk", "rrst", "rc8_", "rc4_", "rc2_", "rc1_", "xrn_", "xrv_"],
 }
-POLY = ["bias"]
+POLY = ["bias", "rf", "rfb", "tail"]
 # a kit resistor whose noise is off by more than this is not trusted in .noise
 POLY_TOLERANCE = 0.1
 
@@ -45,10 +45,10 @@ def channel(name, inputs, outputs):
 def poly_check():
     folder = run_dir()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    current = read_wrdata(folder / "noise_poly_r.dat")
     for name in POLY:
-        current = read_wrdata(folder / "noise_poly_r.dat")
         resistance = 1.0 / abs(float(vector(current, f"i(vrv_{name})")[-1]))
-        spectrum = read_wrdata(folder / "noise_poly.dat")
+        spectrum = read_wrdata(folder / f"noise_poly_{name}.dat")
         ratio = measure.noise_power_check(float(vector(spectrum, "onoise_spectrum")[-1]), resistance, temp)
         if abs(ratio - 1) > POLY_TOLERANCE:
             raise measure.MeasureError(f"poly resistor {name}: noise is {ratio:.3f} of 4kTR")
