@@ -83,5 +83,22 @@ The review asked that halving every slice's common-mode compensation capacitor l
 margin. With C1 at 5.66 um square instead of 8 um in every slice, the margin went from 102.8 to
 103.4 degrees (stability bench, tt, schematic, one run in a scratch copy). The capacitor (0.15 pF) is a
 small part of the 0.5 pF on the control node, most of which is the gate capacitance of the two trim
-devices, and the loop crosses unity far below its second pole. The bench breaks all fifteen loops together
-as intended, but this run does not show it. The check stays a listed miss on signoff/pending.
+devices, and the loop crosses unity far below its second pole. The check stays a listed miss on
+signoff/pending.
+
+A second scratch run broke the loop of slice 1 alone, with the other fourteen closed. It read 16.0 dB of
+low-frequency loop gain and 98.0 degrees of margin, against 14.7 dB and 102.8 degrees with all fifteen
+broken together (stability bench, tt, schematic). In this design the single break reads the margin lower,
+not higher as the review expected, so the bench's choice of breaking all fifteen does not flatter it.
+
+Crossings tried while sizing
+----------------------------
+
+The LO generator and the TIA were run at some of the crossings of the specification's ranges while they
+were sized, in scratch copies of their block benches with the corner's model section swapped in (schematic).
+The LO generator divides at 1.2 GHz at ss, 85 C and 1.71 V with 4.0 ps of skew (the lo_skew row allows
+4.2 ps), and at ff, -20 C and 1.89 V with 1.05 ps. The TIA reaches 38.7 ohm at ss, 85 C and 1.71 V with its
+margins above 70 degrees, and 54.1 degrees of common-mode margin at ff, -20 C and 1.89 V. The LNTA output
+common mode sits 8.2 mV above vcm at ff, 85 C and 1.71 V, where its trim current is nearly zero. The other
+blocks and the passive-against-transistor crossings were not run, and the crossings stay open on
+signoff/pending.

@@ -38,7 +38,44 @@ The duty cycle of clk2x sets the widths of the four LO phases, because the divid
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), from
+the `signoff run` that `.ci/run` made on a clean clone on 2026-12-20, at the corners tt (1.8 V, 27 C), slow
+(ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V, 85 C). Worst is the worst corner or mismatch sample,
+and the range spans all runs of the row. No layout is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| function (sideband, I + jQ) | at least 20 dB | 38.7 dB | slow | 38.7 to 48.7 dB | met |
+| conversion_gain | at least 10 dB | 14.3 dB | slow | 14.3 to 18.3 dB | met (schematic); extraction open |
+| input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | -14.7 dB | fast | -17.3 to -14.7 dB | met (schematic); extraction open |
+| bandwidth | at least 50 MHz | 77.7 MHz | slow | 77.7 to 121.7 MHz | met |
+| phase_error | at most 3 deg | 0.82 deg | fast | 0.35 to 0.82 deg | met (schematic); extraction open |
+| phase_error_mismatch (4 samples) | at most 3 deg | 0.76 deg | tt | 0.56 to 0.76 deg | met |
+| noise_figure (DSB estimate from .noise) | at most 12 dB | 10.4 dB | tt | | met |
+| power | at most 60 mW | 49.8 mW | tt | | met |
+| tia_stability | at least 45 deg | 87.9 deg | slow | 87.9 to 94.7 deg | met |
+| tia_stability_mismatch (3 samples) | at least 45 deg | 91.7 deg | tt | 91.7 to 92.0 deg | met |
+| tia_cm_stability | at least 45 deg | 58.6 deg | tt | 58.6 to 103.0 deg | met |
+| lnta_stability | at least 45 deg | 112.9 deg | slow | 112.9 to 140.2 deg | met |
+| lnta_cm_stability | at least 45 deg | 101.3 deg | fast | 101.3 to 104.7 deg | met |
+| startup | at most 150 ns | 76.2 ns | slow | 63.7 to 76.2 ns | met |
+| startup_mismatch (3 samples) | at most 150 ns | 100.6 ns | tt | 96.2 to 100.6 ns | met |
+| lo_alignment (project row) | 0 misaligned | 0 | every corner | | met |
+| lnta_gm (project row) | at least 2.2 mS | LNTA_GM | slow | LNTA_GM_RANGE | met |
+| lnta_common_mode (project row) | within 20 mV | LNTA_CM | fast | LNTA_CM_RANGE | met |
+| tia_input_impedance (project row) | at most 20 ohm | TIA_ZIN | slow | TIA_ZIN_RANGE | missed, on signoff/pending |
+| lo_skew (project row) | at most 4.2 ps | LO_SKEW | slow | LO_SKEW_RANGE | met |
+| lo_overlap (project row) | 0 ps | 0 ps | every corner | | met |
+| rejection, model_agreement, rejection and IIP3 stretch | | | | | not built yet (model) |
+| logic rows | | | | | not built yet (control logic) |
+
+The rows that the specification sets on extracted transistors (conversion gain, input match, phase error) are
+met on the schematic only, and stay open on signoff/pending until the drawn slice stands in all fifteen
+positions. The verdict of that run is SIGNOFF OPEN: every failing item is on signoff/pending.
+
+The whole CI run took CI_WALL on the machine's 8 cores, and the longest single bench run (phase at tt, 270 ns of
+transient) took about 10.6 minutes of one core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on
+8 cores.
 
 ## Setting up and running
 
