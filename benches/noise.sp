@@ -75,6 +75,7 @@ set wr_vecnames
 set wr_singlescale
 set sqrnoise
 op
+wrdata noise_lo.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 wrdata noise_poly_r.dat i(vrv_bias) i(vrv_rf) i(vrv_rfb) i(vrv_tail)
 
 * front end at lo + 20 MHz, seen at the tia inputs

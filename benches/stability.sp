@@ -100,6 +100,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
+wrdata stability_lo.dat v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3)
 
 * tia differential loops
 alter @vti_p[acmag] = 0.5

@@ -102,3 +102,20 @@ margins above 70 degrees, and 54.1 degrees of common-mode margin at ff, -20 C an
 common mode sits 8.2 mV above vcm at ff, 85 C and 1.71 V, where its trim current is nearly zero. The other
 blocks and the passive-against-transistor crossings were not run, and the crossings stay open on
 signoff/pending.
+
+Divider state with the clock stopped
+------------------------------------
+
+The noise bench at the slow corner first reported 313.6 dB. Its operating point, taken with clk2x held low
+and lo_reset high, had all four LO phases at 0 V, so no mixer switch conducted. The reset only forced the
+master latch's data input, which sets the state through a clock edge, so the latch that holds while the
+clock is stopped had no defined DC state. At tt the solver happened to land on state 0 and at slow on a
+metastable point. The stability bench at slow had run in the same state, which is why its TIA common-mode
+margin read 103.0 degrees there against 58.6 at tt. Each divider latch now has a small nMOS that pulls its
+true node low while the internal reset is asserted, with an off dummy of the same size on the other node to
+keep the loads equal. The divider now holds state 0 (lo0 high) whenever lo_reset is high, as its port
+description says, with or without a clock. The frozen-switch benches (noise, stability) write the four LO
+levels at their operating point, and their post scripts fail unless lo0 alone is high. After the change,
+the slow corner gives a TIA common-mode margin of 58.6 degrees and a noise estimate of 12.1 dB (the noise row
+is set at tt, where it reads 10.4 dB). The LO generator keeps its skew within 3.1 ps and its lo_reset window
+(lo_phases and lo_alignment benches at tt, slow and fast, schematic).

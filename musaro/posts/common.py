@@ -29,6 +29,17 @@ def load(name, *names):
     return [vector(vectors, item, path) for item in names]
 
 
+def check_frozen(name):
+    """Fail unless the operating point holds lo0 high and the other phases low."""
+    path = run_dir() / f"{name}.dat"
+    data = read_wrdata(path)
+    vdd = supply_volts()
+    levels = [float(vector(data, f"v(xdut.lo{k})", path)[-1]) for k in range(4)]
+    if levels[0] < 0.9 * vdd or max(levels[1:]) > 0.1 * vdd:
+        volts = ", ".join(f"{level:.3f}" for level in levels)
+        raise MeasureError(f"switches are not frozen in phase 0 (lo0 to lo3 at {volts} V)")
+
+
 def main(measure):
     """Run one post script, turning a failed measurement into a non-zero exit."""
     try:

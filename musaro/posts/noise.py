@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from musaro import measure
-from musaro.posts.common import main, run_dir
+from musaro.posts.common import check_frozen, main, run_dir
 from musaro.waves import WaveError, emit, read_wrdata, vector
 
 # substrings of the instance path, which for a top-level bench element is its bare name
@@ -46,6 +46,7 @@ def poly_check():
     folder = run_dir()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     current = read_wrdata(folder / "noise_poly_r.dat")
+    ratios = []
     for name in POLY:
         resistance = 1.0 / abs(float(vector(current, f"i(vrv_{name})")[-1]))
         spectrum = read_wrdata(folder / f"noise_poly_{name}.dat")
@@ -53,9 +54,13 @@ def poly_check():
         if abs(ratio - 1) > POLY_TOLERANCE:
             raise measure.MeasureError(f"poly resistor {name}: noise is {ratio:.3f} of 4kTR")
         emit(f"poly_{name}_noise_ratio", ratio)
+        ratios.append(ratio)
+    emit("poly_noise_ratio_low", min(ratios))
+    emit("poly_noise_ratio_high", max(ratios))
 
 
 def run():
+    check_frozen("noise_lo")
     poly_check()
     results = {
         "i": channel("i", ("v(i_p)", "v(i_n)"), ("v(out_ip)", "v(out_in)")),

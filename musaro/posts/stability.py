@@ -3,7 +3,7 @@
 import numpy as np
 
 from musaro import measure
-from musaro.posts.common import main, run_dir
+from musaro.posts.common import check_frozen, main, run_dir
 from musaro.waves import emit, read_wrdata, vector
 
 SLICES = 15
@@ -37,6 +37,7 @@ def margin(loop, forward, ret, source, injected, differential=False):
 
 
 def run():
+    check_frozen("stability_lo")
     tia = min(margin(f"tia_{side}", [f"{side}_p", f"{side}_n"], [f"{side}fb_p", f"{side}fb_n"],
                      [f"vt{side}_p", f"vt{side}_n"], 1.0, differential=True)
               for side in ("i", "q"))

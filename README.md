@@ -19,23 +19,6 @@ A static divide-by-two with AND gating makes the four LO phases from a clock at 
  phase8..phase1 -> phase decoders          bias (vcm) -> every CMFB
 ```
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (30.9 pF a side) |
-| clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51% |
-| lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins |
-| phase8_1, phase8_0 ... phase1_1, phase1_0 | input | 2-bit phase code of each slice group (0, 1, 2, 3 for 0, 90, 180, 270 degrees), CMOS levels |
-| out_ip, out_in, out_qp, out_qn | output | baseband I and Q, differential, common mode at vcm (vdd/2), for 1 pF a side |
-| vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
-
-The weight is w = 8 j^c8 + 4 j^c4 + 2 j^c2 + j^c1, where c8 to c1 are the group codes. Code 0 on every group
-puts all slices in phase. A tone above the LO appears at negative frequency in I + jQ.
-
-The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges. At
-49% the I and Q gains differ by 0.26 dB and the image is 36.7 dB down (lo_phases bench, tt, schematic).
-
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), from
@@ -94,6 +77,24 @@ and then `signoff run` on every configuration in signoff/, and prints signoff/pe
 `signoff` is the project's sign-off tool and is needed to run the benches at their corners. The last line of
 `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on signoff/pending, which lists what is not met or not built yet, with its figure and reason.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (30.9 pF a side) |
+| clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51% |
+| lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins |
+| phase8_1, phase8_0 ... phase1_1, phase1_0 | input | 2-bit phase code of each slice group (0, 1, 2, 3 for 0, 90, 180, 270 degrees), CMOS levels |
+| out_ip, out_in, out_qp, out_qn | output | baseband I and Q, differential, common mode at vcm (vdd/2), for 1 pF a side |
+| vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
+
+The weight is w = 8 j^c8 + 4 j^c4 + 2 j^c2 + j^c1, where c8 to c1 are the group codes. Code 0 on every group
+puts all slices in phase. A tone above the LO appears at negative frequency in I + jQ.
+
+The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges. At
+49% the I and Q gains differ by 0.26 dB and the image is 36.4 dB down (lo_phases bench, tt, schematic, in
+the CI run below).
 
 ## Layout of the repository
 
