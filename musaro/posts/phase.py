@@ -19,10 +19,14 @@ def weight(codes):
 
 
 def window_mean(time, signal, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"no samples between {start} and {stop} s")
-    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    """Mean over exactly start to stop, so that whole lo periods cancel their ripple."""
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2 or start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"too few samples between {start} and {stop} s")
+    edges = np.interp([start, stop], time, signal)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[edges[0]], signal[inside], [edges[1]]])
+    return np.trapezoid(values, points) / (stop - start)
 
 
 def run():

@@ -1,0 +1,406 @@
+import numpy as np
+import pytest
+
+from musaro import measure
+from musaro.measure import MeasureError
+from musaro.posts import conversion, phase, s11, stability, startup
+from musaro.waves import WaveError
+
+VDD = 1.8
+
+
+def write_dat(path, columns):
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.atleast_1d(np.asarray(values))
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def figures(capsys):
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+# stability
+
+FREQ = np.logspace(4, 11, 141)
+
+
+def loop_records(gain, z_forward, z_return):
+    """Voltage and current injection results of a loop with a known gain.
+
+    The return side is a source of -gain times the forward voltage behind
+    z_return, and the forward side loads the break with z_forward.
+    """
+    # series source of 1 V from the forward side to the return side
+    current = -1 / (z_forward * (1 + gain) + z_return)
+    v_x = -z_forward * current
+    v_y = v_x - 1
+    voltage = (v_x, v_y, current)
+
+    # 1 A into the forward node, the series source at 0 V
+    node = 1 / (1 / z_forward + (1 + gain) / z_return)
+    current_run = (node, node, node * (1 + gain) / z_return)
+    return voltage, current_run
+
+
+def two_pole(dc_gain, first_hz, second_hz):
+    return dc_gain / ((1 + 1j * FREQ / first_hz) * (1 + 1j * FREQ / second_hz))
+
+
+def write_loop(folder, loop, forward, ret, source, gain, differential=False, copies=1):
+    records = loop_records(gain, 500.0, 50.0)
+    for kind, (v_x, v_y, i_y) in zip("vi", records):
+        columns = {"frequency": FREQ}
+        if differential:
+            for names, value in ((forward, v_x), (ret, v_y), (source, i_y)):
+                columns[names[0]] = value / 2
+                columns[names[1]] = -value / 2
+        else:
+            for k in range(copies):
+                columns[forward[k]] = v_x
+                columns[ret[k]] = v_y
+                columns[source[k]] = i_y
+        write_dat(folder / f"stability_{loop}_{kind}.dat", columns)
+
+
+def write_stability(folder, gains, lo_levels=(VDD, 0, 0, 0)):
+    for side in ("i", "q"):
+        write_loop(folder, f"tia_{side}", [f"v({side}_p)", f"v({side}_n)"],
+                   [f"v({side}fb_p)", f"v({side}fb_n)"], [f"i(vt{side}_p)", f"i(vt{side}_n)"],
+                   gains[f"tia_{side}"], differential=True)
+        write_loop(folder, f"tia_{side}_cm", [f"v({side}cm_ctl)"], [f"v({side}cm_out)"],
+                   [f"i(vc{side})"], gains[f"tia_{side}_cm"])
+    write_loop(folder, "lnta", ["v(rx_p)", "v(rx_n)"], ["v(lfb_p)", "v(lfb_n)"],
+               ["i(vl_p)", "i(vl_n)"], gains["lnta"], differential=True)
+    slices = range(1, 16)
+    write_loop(folder, "lnta_cm", [f"v(lcm_ctl{k})" for k in slices],
+               [f"v(lcm_out{k})" for k in slices], [f"i(vlc{k})" for k in slices],
+               gains["lnta_cm"], copies=15)
+    write_dat(folder / "stability_lo.dat", {f"v(xdut.lo{k})": [level] for k, level in enumerate(lo_levels)})
+
+
+def true_margin(gain):
+    return measure.phase_margin_deg(FREQ, gain * 500.0 / 550.0)
+
+
+STABLE = {
+    "tia_i": two_pole(40, 1e6, 3e8),
+    "tia_q": two_pole(40, 1e6, 1e8),
+    "tia_i_cm": two_pole(300, 1e5, 5e7),
+    "tia_q_cm": two_pole(300, 1e5, 2e8),
+    "lnta": two_pole(5, 1e7, 2e9),
+    "lnta_cm": two_pole(6, 1e6, 1e8),
+}
+
+
+def test_stability_margins_from_known_loops(run_folder, capsys):
+    write_stability(run_folder, STABLE)
+    stability.run()
+    printed = figures(capsys)
+
+    assert printed["tia_margin_deg"] == pytest.approx(true_margin(STABLE["tia_q"]), abs=0.01)
+    assert printed["tia_cm_margin_deg"] == pytest.approx(true_margin(STABLE["tia_i_cm"]), abs=0.01)
+    assert printed["lnta_margin_deg"] == pytest.approx(true_margin(STABLE["lnta"]), abs=0.01)
+    assert printed["lnta_cm_margin_deg"] == pytest.approx(true_margin(STABLE["lnta_cm"]), abs=0.01)
+    assert printed["tia_margin_deg"] < true_margin(STABLE["tia_i"]) - 5
+
+
+def test_stability_worst_side_in_both_orders(run_folder, capsys):
+    swapped = dict(STABLE, tia_i=STABLE["tia_q"], tia_q=STABLE["tia_i"],
+                   tia_i_cm=STABLE["tia_q_cm"], tia_q_cm=STABLE["tia_i_cm"])
+    write_stability(run_folder, swapped)
+    stability.run()
+    printed = figures(capsys)
+
+    assert printed["tia_margin_deg"] == pytest.approx(true_margin(STABLE["tia_q"]), abs=0.01)
+    assert printed["tia_cm_margin_deg"] == pytest.approx(true_margin(STABLE["tia_i_cm"]), abs=0.01)
+
+
+def test_stability_reversed_loop_fails(run_folder):
+    write_stability(run_folder, dict(STABLE, lnta=-STABLE["lnta"]))
+    with pytest.raises(MeasureError):
+        stability.run()
+
+
+def test_stability_needs_frozen_phase_zero(run_folder):
+    write_stability(run_folder, STABLE, lo_levels=(0, 0, 0, 0))
+    with pytest.raises(MeasureError, match="not frozen"):
+        stability.run()
+
+
+def test_stability_missing_record(run_folder):
+    write_stability(run_folder, STABLE)
+    (run_folder / "stability_lnta_cm_i.dat").unlink()
+    with pytest.raises(WaveError, match="no such file"):
+        stability.run()
+
+
+# conversion
+
+def conversion_record(folder, gain=10.0, pole_hz=100e6, image=0.001, q_sign=1.0):
+    time = np.linspace(0, 130e-9, 13001)
+    lo = conversion.LO_HZ
+    amplitude = 4.47e-3
+    in_diff = np.zeros_like(time)
+    i_out = np.zeros_like(time)
+    q_out = np.zeros_like(time)
+    for k, offset in enumerate(conversion.OFFSETS_HZ):
+        phase_rf = 0.7 * k
+        in_diff += 2 * amplitude * np.cos(2 * np.pi * (lo + offset) * time + phase_rf)
+        response = gain / (1 + 1j * offset / pole_hz)
+        wanted = 2 * amplitude * response * np.exp(-1j * (2 * np.pi * offset * time + phase_rf))
+        unwanted = image * 2 * amplitude * abs(response) * np.exp(1j * (2 * np.pi * offset * time))
+        baseband = wanted + unwanted
+        i_out += baseband.real
+        q_out += q_sign * baseband.imag
+    write_dat(folder / "conversion.dat", {
+        "time": time, "v(in_p)": 0.9 + in_diff / 2, "v(in_n)": 0.9 - in_diff / 2,
+        "v(out_ip)": 0.9 + i_out / 2, "v(out_in)": 0.9 - i_out / 2,
+        "v(out_qp)": 0.9 + q_out / 2, "v(out_qn)": 0.9 - q_out / 2,
+        "supply": np.full_like(time, 25e-3)})
+
+
+def test_conversion_known_receiver(run_folder, capsys):
+    conversion_record(run_folder)
+    conversion.run()
+    printed = figures(capsys)
+
+    # the image adds into i with its own phase
+    wanted = 10 / (1 + 0.2j) * np.exp(-0.7j)
+    expected_gain = 20 * np.log10(abs(np.conj(wanted) + 0.001 * abs(wanted)))
+    assert printed["gain_db"] == pytest.approx(expected_gain, abs=0.01)
+    assert printed["sideband_db"] == pytest.approx(60.0, abs=0.05)
+    # 3 dB under the 10 MHz gain, interpolated in dB between the 90 and 130 MHz tones
+    tones = np.array([90.0, 130.0])
+    drop = 10 * np.log10((1 + (tones / 100) ** 2) / 1.01)
+    interpolated = 90 + (3.0 - drop[0]) / (drop[1] - drop[0]) * 40
+    assert printed["bw_mhz"] == pytest.approx(interpolated, rel=0.01)
+    assert printed["bw_mhz"] == pytest.approx(np.sqrt(1.01 * 10 ** 0.3 - 1) * 100, rel=0.05)
+    assert printed["power_mw"] == pytest.approx(25e-3 * VDD * 1e3, rel=1e-6)
+
+
+def test_conversion_swapped_q_reads_negative_sideband(run_folder, capsys):
+    conversion_record(run_folder, q_sign=-1.0)
+    conversion.run()
+    assert figures(capsys)["sideband_db"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_conversion_missing_vector(run_folder):
+    write_dat(run_folder / "conversion.dat", {"time": np.arange(10) * 1e-9, "v(in_p)": np.zeros(10)})
+    with pytest.raises(WaveError, match="no vector"):
+        conversion.run()
+
+
+# s11
+
+def s11_records(folder, impedances):
+    time = np.arange(0, 80e-9, 10e-12)
+    for lo in s11.LO_HZ:
+        tone = lo + s11.OFFSET_HZ
+        drive = 4.47e-3 * np.exp(2j * np.pi * tone * time)
+        code0, w1 = impedances[lo]
+        z_side = np.where(time < 40e-9, code0, w1) / 2
+        # source of 2 x drive differential through 50 ohm a side into z a side
+        port = drive * z_side / (z_side + s11.SOURCE_OHM)
+        kickback = 2e-3 * np.cos(2 * np.pi * lo * time) + 1e-3 * np.cos(2 * np.pi * 2 * lo * time)
+        write_dat(folder / f"s11_{lo / 1e6:.0f}e6.dat", {
+            "time": time, "v(sp)": drive.real, "v(sn)": -drive.real,
+            "v(in_p)": port.real + kickback, "v(in_n)": -port.real + kickback})
+
+
+def gamma_db(z):
+    return 20 * np.log10(abs((z - 100) / (z + 100)))
+
+
+def test_s11_worst_of_six(run_folder, capsys):
+    impedances = {400e6: (100.0, 150.0), 500e6: (120.0, 90.0), 600e6: (80.0, 110.0)}
+    s11_records(run_folder, impedances)
+    s11.run()
+    printed = figures(capsys)
+
+    assert printed["s11_400mhz_w1_db"] == pytest.approx(gamma_db(150.0), abs=0.05)
+    assert printed["s11_600mhz_code0_db"] == pytest.approx(gamma_db(80.0), abs=0.05)
+    assert printed["s11_db"] == pytest.approx(gamma_db(150.0), abs=0.05)
+
+
+def test_s11_worst_in_the_other_order(run_folder, capsys):
+    impedances = {400e6: (100.0, 110.0), 500e6: (120.0, 90.0), 600e6: (150.0, 105.0)}
+    s11_records(run_folder, impedances)
+    s11.run()
+    assert figures(capsys)["s11_db"] == pytest.approx(gamma_db(150.0), abs=0.05)
+
+
+def test_s11_missing_lo(run_folder):
+    s11_records(run_folder, {lo: (120.0, 120.0) for lo in s11.LO_HZ})
+    (run_folder / "s11_500e6.dat").unlink()
+    with pytest.raises(WaveError):
+        s11.run()
+
+
+# phase
+
+def phase_record(folder, errors_deg=None, rotation=1j):
+    time = np.linspace(0, 270e-9, 13501)
+    errors_deg = np.zeros(8) if errors_deg is None else np.asarray(errors_deg)
+    i_out = np.zeros_like(time)
+    q_out = np.zeros_like(time)
+    starts = np.concatenate([[0.0], phase.STATE_ENDS_S[:-1]])
+    for k, (start, end) in enumerate(zip(starts, phase.STATE_ENDS_S)):
+        codes = phase.STATES[k]
+        weight = sum(size * rotation ** code for size, code in zip((8, 4, 2, 1), codes))
+        vector = 0.01 * weight * np.exp(1j * np.radians(30 + errors_deg[k])) + (0.02 + 0.01j)
+        # the deck starts each code edge at the state's end
+        inside = (time > start + 0.5e-9) & (time <= end + 0.5e-9) if k else (time <= end + 0.5e-9)
+        ripple = 3e-3 * np.cos(2 * np.pi * 600e6 * time[inside])
+        i_out[inside] = vector.real + ripple
+        q_out[inside] = vector.imag + ripple
+    write_dat(folder / "phase.dat", {"time": time, "v(out_ip)": 0.9 + i_out / 2, "v(out_in)": 0.9 - i_out / 2,
+                                     "v(out_qp)": 0.9 + q_out / 2, "v(out_qn)": 0.9 - q_out / 2})
+
+
+def test_phase_clean_states(run_folder, capsys):
+    phase_record(run_folder)
+    phase.run()
+    printed = figures(capsys)
+
+    assert printed["phase_error_deg"] < 0.01
+    assert printed["offset_mv"] == pytest.approx(abs(0.02 + 0.01j) * 1e3, rel=1e-3)
+
+
+def test_phase_one_state_off(run_folder, capsys):
+    errors = np.zeros(8)
+    errors[5] = 4.0
+    phase_record(run_folder, errors)
+    phase.run()
+    assert 0.8 < figures(capsys)["phase_error_deg"] < 1.6
+
+
+def test_phase_reversed_rotation(run_folder):
+    # codes that turn the other way leave errors spread round the circle
+    phase_record(run_folder, rotation=-1j)
+    with pytest.raises(MeasureError, match="no common rotation"):
+        phase.run()
+
+
+# startup
+
+def startup_records(folder, op_shift=0.0, end_shift=0.0, tau=10e-9):
+    names = startup.NODES
+    write_dat(folder / "startup_op.dat", {name: [VDD / 2 + op_shift] for name in names})
+    time = np.arange(0, 200e-9, 20e-12)
+    supply = np.clip(time / 20e-9, 0, 1) * VDD
+    columns = {"time": time, "v(vdd)": supply}
+    for k, name in enumerate(names):
+        delay = 18e-9 + 2e-9 * k
+        settled = 1 - np.exp(-np.clip(time - delay, 0, None) / tau)
+        columns[name] = (VDD / 2 + op_shift) * settled + end_shift
+    write_dat(folder / "startup.dat", columns)
+
+
+def test_startup_settle_time(run_folder, capsys):
+    startup_records(run_folder)
+    startup.run()
+    printed = figures(capsys)
+
+    # latest node starts 18 + 2 x 17 ns in, and needs tau ln(0.9 / 0.02) to enter the band
+    t90 = 0.9 * 20e-9
+    expected = 18e-9 + 34e-9 + 10e-9 * np.log(0.9 / 0.02) - t90
+    assert printed["settle_ns"] == pytest.approx(expected * 1e9, abs=1.5)
+
+
+def test_startup_operating_point_away_from_midsupply(run_folder):
+    startup_records(run_folder, op_shift=0.1)
+    with pytest.raises(MeasureError, match="not near vdd/2"):
+        startup.run()
+
+
+def test_startup_ends_away_from_operating_point(run_folder):
+    startup_records(run_folder, end_shift=0.05)
+    with pytest.raises(MeasureError, match="away from its operating point"):
+        startup.run()
+
+
+# noise
+
+BOLTZMANN_300K = 4 * 1.380649e-23 * 300.15
+
+
+def noise_records(folder, lo_levels=(VDD, 0, 0, 0), poly_scale=1.0):
+    write_dat(folder / "noise_lo.dat", {f"v(xdut.lo{k})": [level] for k, level in enumerate(lo_levels)})
+    terms = {
+        "a_i": {"rsp": 2e-18, "rsn": 2e-18, "r.xdut.xs1.xlnta.xr1": 1e-18, "m.xdut.xtia_i.xmn1": 5e-19,
+                "rclk": 1e-24},
+        "a_q": {"rsp": 1e-22, "rsn": 1e-22, "r.xdut.xs1.xlnta.xr1": 1e-22, "m.xdut.xtia_q.xmn1": 5e-19,
+                "rclk": 1e-24},
+        "b_i": {"rsp": 1e-17, "rsn": 1e-17, "r.xdut.xs1.xlnta.xr1": 1e-17, "m.xdut.xtia_i.xmn1": 4e-15,
+                "rclk": 1e-24},
+        "b_q": {"rsp": 1e-22, "rsn": 1e-22, "r.xdut.xs1.xlnta.xr1": 1e-22, "m.xdut.xtia_q.xmn1": 4e-15,
+                "rclk": 1e-24},
+    }
+    for name, values in terms.items():
+        columns = {"frequency": [620e6]}
+        columns.update({f"onoise_{device}": [value] for device, value in values.items()})
+        columns["onoise_spectrum"] = [sum(values.values())]
+        write_dat(folder / f"noise_{name}.dat", columns)
+    for side in ("i", "q"):
+        write_dat(folder / f"noise_z_{side}_a.dat", {"frequency": [620e6], f"v({side}_p)": [10 + 0j],
+                                                       f"v({side}_n)": [-10 + 0j]})
+        write_dat(folder / f"noise_z_{side}_b.dat", {"frequency": [20e6], f"v(out_{side}p)": [250 + 0j],
+                                                       f"v(out_{side}n)": [-250 + 0j]})
+    resistances = {"bias": 1e4, "rf": 1.6e3, "rfb": 800.0, "tail": 1.7e4}
+    write_dat(folder / "noise_poly_r.dat", {f"i(vrv_{name})": [-1 / value] for name, value in resistances.items()})
+    for name, value in resistances.items():
+        write_dat(folder / f"noise_poly_{name}.dat", {"frequency": [1e6],
+                                                       "onoise_spectrum": [poly_scale * BOLTZMANN_300K * value]})
+
+
+def test_noise_split_estimate(run_folder, capsys):
+    noise_records(run_folder)
+    from musaro.posts import noise
+    noise.run()
+    printed = figures(capsys)
+
+    # front-end share 5e-18 over 4e-18, source current 4e-18 / 20^2, output share over both
+    # sidebands; the q channel carries almost no source noise, so channel i is the one taken
+    front = 5e-18 / 4e-18
+    source_out = 2 * (2 / np.pi ** 2) * (4e-18 / 20 ** 2) * 500 ** 2
+    expected = 10 * np.log10(front * 10 ** 0.09 + 4e-15 / source_out)
+    assert printed["nf_dsb_db"] == pytest.approx(expected, abs=1e-3)
+    assert printed["poly_noise_ratio_low"] == pytest.approx(1.0, abs=1e-3)
+    assert printed["z_node_ohm"] == pytest.approx(20.0)
+
+
+def test_noise_poly_resistor_off(run_folder):
+    noise_records(run_folder, poly_scale=0.5)
+    from musaro.posts import noise
+    with pytest.raises(MeasureError, match="poly resistor"):
+        noise.run()
+
+
+def test_noise_needs_frozen_phase_zero(run_folder):
+    noise_records(run_folder, lo_levels=(0, 0, VDD, 0))
+    from musaro.posts import noise
+    with pytest.raises(MeasureError, match="not frozen"):
+        noise.run()
