@@ -25,8 +25,8 @@ with a wide lvt nMOS in moderate inversion (41 mS) and an lvt pMOS that sets the
 \|vgs\| = vdd - vcm (13 mS). It reaches 29.6 ohm at tt, 50.6 ohm at slow and 25.5 ohm at fast (tia_loop
 bench, schematic). A single stage is bounded near 1/gm + RFB/(gm ro), and 20 ohm would need about 5.7 mA
 an inverter, or about 41 mW in the two TIAs against a receiver budget of 60 mW. The target stays open on
-signoff/pending. The s11 bench still meets its row at \|w\| = 1 (-15.9 dB at tt, -17.3 dB at slow and
--14.7 dB at fast, schematic).
+signoff/pending. The s11 bench still meets its row with \|w\| = 1 included (worst of the six cases
+-15.9 dB at tt, -17.3 dB at slow and -14.7 dB at fast, schematic, in the CI run that the README names).
 
 LNTA pMOS
 ---------

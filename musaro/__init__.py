@@ -1,1 +1,0 @@
-"""Musaro receiver: measurement, model and calibration code."""

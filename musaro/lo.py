@@ -1,5 +1,3 @@
-"""Edge, width and phase measurements on the four LO phases."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Measurements on bench results, shared by the post scripts."""
-
 import math
 import re
 

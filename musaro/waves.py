@@ -1,5 +1,3 @@
-"""Reader for the column files that the benches write with ngspice's wrdata."""
-
 from pathlib import Path
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Helpers shared by the receiver benches' post scripts."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Gain, sideband ratio, bandwidth and supply power of the conversion bench."""
-
 import numpy as np
 
 from musaro import measure

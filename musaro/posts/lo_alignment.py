@@ -1,5 +1,3 @@
-"""Counts the trials in which two LO generators on one clk2x start out of phase."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Duty, overlap, skew, edges and power of the LO generator, and I/Q gain at 49% clock duty."""
-
 import os
 import sys
 from pathlib import Path

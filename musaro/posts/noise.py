@@ -1,5 +1,3 @@
-"""Double-sideband noise figure estimate from the frozen-switch .noise runs."""
-
 import os
 
 import numpy as np

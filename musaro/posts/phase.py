@@ -1,5 +1,3 @@
-"""Phase error of the eight weights and the offset removed from them."""
-
 import numpy as np
 
 from musaro import measure

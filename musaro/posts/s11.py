@@ -1,5 +1,3 @@
-"""Input reflection at three lo frequencies, code 0 and |w| = 1."""
-
 import numpy as np
 
 from musaro import measure

@@ -1,5 +1,3 @@
-"""Phase margins of the tia, lnta and common-mode loops from double injection."""
-
 import numpy as np
 
 from musaro import measure

@@ -1,5 +1,3 @@
-"""Start-up time of every regulated common mode after a supply ramp."""
-
 import numpy as np
 
 from musaro import measure

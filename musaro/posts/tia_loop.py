@@ -1,5 +1,3 @@
-"""Input impedance and loop phase margins of the baseband TIA."""
-
 import numpy as np
 
 from musaro import measure

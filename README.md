@@ -28,36 +28,38 @@ and the range spans all runs of the row. No layout is drawn yet, so no figure co
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| function (sideband, I + jQ) | at least 20 dB | 38.7 dB | slow | 38.7 to 48.7 dB | met |
+| function (sideband of I + jQ) | at least 20 dB | 39.8 dB | slow | 39.8 to 48.9 dB | met |
+| function_typical | at least 20 dB | 48.9 dB | tt | | met |
 | conversion_gain | at least 10 dB | 14.3 dB | slow | 14.3 to 18.3 dB | met (schematic); extraction open |
 | input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | -14.7 dB | fast | -17.3 to -14.7 dB | met (schematic); extraction open |
 | bandwidth | at least 50 MHz | 77.7 MHz | slow | 77.7 to 121.7 MHz | met |
 | phase_error | at most 3 deg | 0.82 deg | fast | 0.35 to 0.82 deg | met (schematic); extraction open |
-| phase_error_mismatch (4 samples) | at most 3 deg | 0.76 deg | tt | 0.56 to 0.76 deg | met |
+| phase_error_mismatch (4 samples) | at most 3 deg | 0.79 deg | tt | 0.59 to 0.79 deg | met |
 | noise_figure (DSB estimate from .noise) | at most 12 dB | 10.4 dB | tt | | met |
 | power | at most 60 mW | 49.8 mW | tt | | met |
 | tia_stability | at least 45 deg | 87.9 deg | slow | 87.9 to 94.7 deg | met |
-| tia_stability_mismatch (3 samples) | at least 45 deg | 91.7 deg | tt | 91.7 to 92.0 deg | met |
-| tia_cm_stability | at least 45 deg | 58.6 deg | tt | 58.6 to 103.0 deg | met |
-| lnta_stability | at least 45 deg | 112.9 deg | slow | 112.9 to 140.2 deg | met |
-| lnta_cm_stability | at least 45 deg | 101.3 deg | fast | 101.3 to 104.7 deg | met |
+| tia_stability_mismatch (3 samples) | at least 45 deg | 91.7 deg | tt | 91.7 to 91.9 deg | met |
+| tia_cm_stability | at least 45 deg | 58.6 deg | slow | 58.6 to 70.3 deg | met |
+| lnta_stability | at least 45 deg | 138.7 deg | slow | 138.7 to 140.2 deg | met |
+| lnta_cm_stability | at least 45 deg | 101.3 deg | fast | 101.3 to 103.7 deg | met |
 | startup | at most 150 ns | 76.2 ns | slow | 63.7 to 76.2 ns | met |
-| startup_mismatch (3 samples) | at most 150 ns | 100.6 ns | tt | 96.2 to 100.6 ns | met |
-| lo_alignment (project row) | 0 misaligned | 0 | every corner | | met |
-| lnta_gm (project row) | at least 2.2 mS | LNTA_GM | slow | LNTA_GM_RANGE | met |
-| lnta_common_mode (project row) | within 20 mV | LNTA_CM | fast | LNTA_CM_RANGE | met |
-| tia_input_impedance (project row) | at most 20 ohm | TIA_ZIN | slow | TIA_ZIN_RANGE | missed, on signoff/pending |
-| lo_skew (project row) | at most 4.2 ps | LO_SKEW | slow | LO_SKEW_RANGE | met |
+| startup_mismatch (3 samples) | at most 150 ns | 98.7 ns | tt | 95.5 to 98.7 ns | met |
+| lo_alignment (project row) | 0 misaligned starts | 0 | every corner | | met |
+| lnta_gm (project row) | at least 2.2 mS | 2.58 mS | slow | 2.58 to 3.77 mS | met |
+| lnta_common_mode (project row) | within 20 mV of vcm | -2.9 mV | fast | -2.9 to -0.5 mV | met |
+| tia_input_impedance (project row) | at most 20 ohm | 50.6 ohm | slow | 25.5 to 50.6 ohm | missed, on signoff/pending |
+| lo_skew (project row) | at most 4.2 ps | 3.1 ps | slow | 1.1 to 3.1 ps | met |
 | lo_overlap (project row) | 0 ps | 0 ps | every corner | | met |
+| poly_noise_low, poly_noise_high (project rows) | 0.9 to 1.1 of 4kTR | 1.00 | every corner | | met |
 | rejection, model_agreement, rejection and IIP3 stretch | | | | | not built yet (model) |
-| logic rows | | | | | not built yet (control logic) |
+| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | | | | | not built yet (control logic) |
 
 The rows that the specification sets on extracted transistors (conversion gain, input match, phase error) are
 met on the schematic only, and stay open on signoff/pending until the drawn slice stands in all fifteen
 positions. The verdict of that run is SIGNOFF OPEN: every failing item is on signoff/pending.
 
-The whole CI run took CI_WALL on the machine's 8 cores, and the longest single bench run (phase at tt, 270 ns of
-transient) took about 10.6 minutes of one core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on
+The whole CI run took 23 minutes (1,381 s) on the machine's 8 cores, and the longest single bench run (phase at tt, 270 ns of
+transient) took about 11 minutes (660 s) of one core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on
 8 cores.
 
 ## Setting up and running
@@ -94,7 +96,7 @@ puts all slices in phase. A tone above the LO appears at negative frequency in I
 
 The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges. At
 49% the I and Q gains differ by 0.26 dB and the image is 36.4 dB down (lo_phases bench, tt, schematic, in
-the CI run below).
+the CI run named under Results).
 
 ## Layout of the repository
 
