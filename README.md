@@ -58,9 +58,9 @@ The rows that the specification sets on extracted transistors (conversion gain, 
 met on the schematic only, and stay open on signoff/pending until the drawn slice stands in all fifteen
 positions. The verdict of that run is SIGNOFF OPEN: every failing item is on signoff/pending.
 
-The whole CI run took 23 minutes (1,381 s) on the machine's 8 cores, and the longest single bench run (phase at tt, 270 ns of
-transient) took about 11 minutes (660 s) of one core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on
-8 cores.
+Two whole CI runs with the same figures took 1,381 s and 1,175 s (23 and 20 minutes) on the machine's
+8 cores. The longest single bench run, phase at tt with 270 ns of transient, took 660 s and 565 s of one
+core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on 8 cores.
 
 ## Setting up and running
 
