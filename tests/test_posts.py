@@ -3,7 +3,7 @@ import pytest
 
 from musaro import measure
 from musaro.measure import MeasureError
-from musaro.posts import conversion, phase, s11, stability, startup
+from musaro.posts import conversion, noise, phase, s11, stability, startup
 from musaro.waves import WaveError
 
 VDD = 1.8
@@ -378,7 +378,6 @@ def noise_records(folder, lo_levels=(VDD, 0, 0, 0), poly_scale=1.0):
 
 def test_noise_split_estimate(run_folder, capsys):
     noise_records(run_folder)
-    from musaro.posts import noise
     noise.run()
     printed = figures(capsys)
 
@@ -394,13 +393,11 @@ def test_noise_split_estimate(run_folder, capsys):
 
 def test_noise_poly_resistor_off(run_folder):
     noise_records(run_folder, poly_scale=0.5)
-    from musaro.posts import noise
     with pytest.raises(MeasureError, match="poly resistor"):
         noise.run()
 
 
 def test_noise_needs_frozen_phase_zero(run_folder):
     noise_records(run_folder, lo_levels=(0, 0, VDD, 0))
-    from musaro.posts import noise
     with pytest.raises(MeasureError, match="not frozen"):
         noise.run()

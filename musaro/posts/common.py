@@ -29,10 +29,8 @@ def load(name, *names):
 
 def check_frozen(name):
     """Fail unless the operating point holds lo0 high and the other phases low."""
-    path = run_dir() / f"{name}.dat"
-    data = read_wrdata(path)
+    levels = [float(level[-1]) for level in load(name, *(f"v(xdut.lo{k})" for k in range(4)))]
     vdd = supply_volts()
-    levels = [float(vector(data, f"v(xdut.lo{k})", path)[-1]) for k in range(4)]
     if levels[0] < 0.9 * vdd or max(levels[1:]) > 0.1 * vdd:
         volts = ", ".join(f"{level:.3f}" for level in levels)
         raise MeasureError(f"switches are not frozen in phase 0 (lo0 to lo3 at {volts} V)")

@@ -3,8 +3,8 @@ import os
 import numpy as np
 
 from musaro import measure
-from musaro.posts.common import check_frozen, main, run_dir
-from musaro.waves import WaveError, emit, read_wrdata, vector
+from musaro.posts.common import check_frozen, load, main, run_dir
+from musaro.waves import WaveError, emit, read_wrdata
 
 # substrings of the instance path, which for a top-level bench element is its bare name
 GROUPS = {
@@ -26,29 +26,28 @@ def contributions(path):
     return measure.classify_noise(terms, GROUPS)
 
 
-def magnitude(path, plus, minus):
-    data = read_wrdata(path)
-    return float(np.abs(vector(data, plus, path)[-1] - vector(data, minus, path)[-1]))
+def magnitude(name, plus, minus):
+    high, low = load(name, plus, minus)
+    return float(np.abs(high[-1] - low[-1]))
 
 
 def channel(name, inputs, outputs):
     folder = run_dir()
     front_end = contributions(folder / f"noise_a_{name}.dat")
     back_end = contributions(folder / f"noise_b_{name}.dat")
-    z_node = magnitude(folder / f"noise_z_{name}_a.dat", *inputs)
-    z_t = magnitude(folder / f"noise_z_{name}_b.dat", *outputs)
+    z_node = magnitude(f"noise_z_{name}_a", *inputs)
+    z_t = magnitude(f"noise_z_{name}_b", *outputs)
     return front_end, back_end, z_node, z_t
 
 
 def poly_check():
-    folder = run_dir()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    current = read_wrdata(folder / "noise_poly_r.dat")
+    currents = load("noise_poly_r", *(f"i(vrv_{name})" for name in POLY))
     ratios = []
-    for name in POLY:
-        resistance = 1.0 / abs(float(vector(current, f"i(vrv_{name})")[-1]))
-        spectrum = read_wrdata(folder / f"noise_poly_{name}.dat")
-        ratio = measure.noise_power_check(float(vector(spectrum, "onoise_spectrum")[-1]), resistance, temp)
+    for name, current in zip(POLY, currents):
+        resistance = 1.0 / abs(float(current[-1]))
+        (spectrum,) = load(f"noise_poly_{name}", "onoise_spectrum")
+        ratio = measure.noise_power_check(float(spectrum[-1]), resistance, temp)
         if abs(ratio - 1) > POLY_TOLERANCE:
             raise measure.MeasureError(f"poly resistor {name}: noise is {ratio:.3f} of 4kTR")
         emit(f"poly_{name}_noise_ratio", ratio)

@@ -1,8 +1,8 @@
 import numpy as np
 
 from musaro import measure
-from musaro.posts.common import load, main, run_dir, supply_volts
-from musaro.waves import emit, read_wrdata, vector
+from musaro.posts.common import load, main, supply_volts
+from musaro.waves import emit
 
 LO_HZ = 400e6
 TOLERANCE_V = 20e-3
@@ -22,9 +22,7 @@ def lo_average(time, signal):
 
 
 def run():
-    path = run_dir() / "startup_op.dat"
-    point = read_wrdata(path)
-    final = {name: float(vector(point, name, path)[-1]) for name in NODES}
+    final = {name: float(value[-1]) for name, value in zip(NODES, load("startup_op", *NODES))}
     vdd = supply_volts()
 
     if abs(final["vcm"] - vdd / 2) > VCM_TOLERANCE_V:
