@@ -5,9 +5,11 @@ PYTHON ?= python3
 CELLS := lnta mixer phase_select tia lo_generator phase_decoder bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlists test typical signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists
+.PHONY: all netlists layout test typical signoff clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,13 +20,19 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+layout: build/gds/slice.gds
+
+build/gds/slice.gds: layout/slice.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/musaro.toml conversion --corner tt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/musaro.toml
 
 clean:

@@ -19,12 +19,13 @@ rreset reset_source lo_reset 50
 
 xlo clk2x lo_reset lo0 lo1 lo2 lo3 vdd_lo 0 lo_generator
 
-* mixer switch gates, 30 a phase, channel at vdd/2, and wire
+* mixer switch gates, 30 a phase, channel at vdd/2, and wire: the run from the generator
+* plus the drawn lo line of fifteen slices, about 6 fF each
 .subckt switch_load gate channel
 * one device with m=30: a gate load needs no mismatch draw of its own
 xswitch channel gate channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=30 m=30
-cwire gate 0 0.3p
+cwire gate 0 0.17p
 .ends
 xload0 lo0 channel switch_load
 xload1 lo1 channel switch_load

@@ -34,8 +34,8 @@ LNTA pMOS
 A standard pfet_01v8 at L of 0.25 um or more barely conducts with \|vgs\| = 0.9 V and tracks the nMOS
 poorly over the corners, so the LNTA inverter could not be centred at vdd/2. The pMOS is an lvt device,
 sized weaker than the nMOS so that the common-mode trim only ever adds current. The trim then needs from
-about 5 to 120 uA across the corners. At ff, 85 C and 1.71 V it is nearly off and the output common mode
-sits about 8 mV high, inside the 20 mV band but with little room for mismatch.
+about 5 to 120 uA across the corners. At 10.5 um the trim was off at ff, 85 C and 1.71 V, and the pMOS was
+narrowed to 9 um (see the entry on the LNTA common-mode trim below).
 
 Current-injection sign in the stability post script
 ---------------------------------------------------
@@ -65,6 +65,11 @@ ngspice traps met
 - The binned models in the kit's ngspice folder stop with parameter errors for some W and nf pairs. signoff
   loads the combined continuous models, so this does not touch the benches, but the LO generator keeps its
   finger widths at 7 um or more and no device above 100 um.
+- When a subcircuit is defined twice in one deck and an instance of it carries ``m``, ngspice 45 breaks the
+  next subcircuit of the netlist ("Too few parameters for subcircuit type phase_decoder"). A schematic run of
+  the slice bench defines ``mixer`` twice, once inside the slice and once as a listed cell, so the fourteen
+  load mixers of that bench are separate instances. ``m`` on the TIA, defined once, scales every device
+  inside it exactly (input impedance 28.17 and 422.54 ohm at 20 MHz for m = 1 and 1/15, tt, schematic).
 
 Noise estimate against the input capacitors
 -------------------------------------------
@@ -119,3 +124,318 @@ levels at their operating point, and their post scripts fail unless lo0 alone is
 the slow corner gives a TIA common-mode margin of 58.6 degrees and a noise estimate of 12.1 dB (the noise row
 is set at tt, where it reads 10.4 dB). The LO generator keeps its skew within 3.1 ps and its lo_reset window
 (lo_phases and lo_alignment benches at tt, slow and fast, schematic).
+
+Crossings of the specification's ranges
+---------------------------------------
+
+The supply and temperature ranges (1.71 to 1.89 V, -20 to 85 C) cross the process and passive corners in
+places that the CI corners leave out. Each block's shortest testbench was run once at five of them, and once
+at each CI corner for comparison. Every figure is from the schematic with the column wire loads estimated in
+spice/musaro.spice (0.3 pF on each LO line, 0.15 pF on each rx and TIA input line), one run a testbench and
+corner with mismatch off (``signoff sim`` with ``--samples 0``). The columns are these runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Column
+     - Run
+   * - tt
+     - ``signoff sim signoff/musaro.toml BENCH --corner tt`` (tt, 1.8 V, 27 C)
+   * - slow
+     - ``--corner slow`` (ss, 1.71 V, -20 C, high R and C)
+   * - fast
+     - ``--corner fast`` (ff, 1.89 V, 85 C, low R and C)
+   * - ss 85 C
+     - ``--corner slow --at temp=85`` (ss, 1.71 V, 85 C, high R and C)
+   * - ff 1.71 V
+     - ``--corner fast --at vdd=1.71`` (ff, 1.71 V, 85 C, low R and C)
+   * - ff -20 C
+     - ``--corner fast --at temp=-20`` (ff, 1.89 V, -20 C, low R and C)
+   * - tt high RC
+     - a scratch configuration of kind models with a corner of tt, 1.8 V, 27 C, high R and C
+   * - tt low RC
+     - the same with low R and C
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 8 8 8 8 8 8 8 8
+
+   * - Testbench and figure
+     - Row
+     - tt
+     - slow
+     - fast
+     - ss 85 C
+     - ff 1.71 V
+     - ff -20 C
+     - tt high RC
+     - tt low RC
+   * - lnta_op gm_ms (mS)
+     - at least 2.2
+     - 3.37
+     - 2.58
+     - 3.77
+     - 2.50
+     - 3.10
+     - 4.50
+     - 3.37
+     - 3.37
+   * - lnta_op cm_error_mv (mV)
+     - within 20
+     - -1.6
+     - -0.5
+     - -2.9
+     - 0.5
+     - 8.1
+     - -3.1
+     - -1.8
+     - -1.2
+   * - tia_loop zin_ohm (ohm)
+     - at most 20
+     - 29.6
+     - 50.6
+     - 25.5
+     - 38.7
+     - 28.5
+     - 22.5
+     - 30.9
+     - 28.1
+   * - lo_phases skew_ps (ps)
+     - at most 4.2
+     - 1.15
+     - 3.10
+     - 2.30
+     - 4.196
+     - 2.23
+     - 1.00
+     - 1.15
+     - 1.15
+   * - lo_phases overlap_ps (ps)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lo_alignment misaligned_starts
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup settle_ns (ns)
+     - at most 150
+     - 63.7
+     - 76.2
+     - 70.6
+     - 91.6
+     - 69.6
+     - 74.4
+     - 91.4
+     - 55.5
+   * - stability tia_margin_deg
+     - at least 45
+     - 91.8
+     - 87.9
+     - 94.7
+     - 90.8
+     - 93.0
+     - 93.3
+     - 92.4
+     - 90.5
+   * - stability tia_cm_margin_deg
+     - at least 45
+     - 58.6
+     - 58.6
+     - 70.3
+     - 68.4
+     - 75.2
+     - 51.4
+     - 55.4
+     - 62.5
+   * - stability lnta_margin_deg
+     - at least 45
+     - 139.6
+     - 138.7
+     - 140.2
+     - 136.3
+     - 140.1
+     - 142.8
+     - 137.3
+     - 142.2
+   * - stability lnta_cm_margin_deg
+     - at least 45
+     - 102.8
+     - 103.7
+     - 101.3
+     - 108.2
+     - 180 (no crossing)
+     - 101.4
+     - 103.8
+     - 101.7
+   * - LNTA common-mode loop gain at 10 kHz (dB), stability testbench
+     -
+     - 14.7
+     - 14.6
+     - 14.5
+     - 10.7
+     - -11.4
+     - 16.6
+     - 14.7
+     - 14.7
+
+Every row holds at every column except tia_input_impedance, which misses everywhere and stays on
+signoff/pending. The closest passes are lo_skew at ss, 85 C and 1.71 V (4.196 ps against 4.2 ps) and the TIA
+common-mode margin at ff, -20 C and 1.89 V (51.4 degrees). The LNTA common-mode margin of 180 degrees at ff,
+85 C and 1.71 V is the stability post script's reading for a loop that stays below unity at every frequency.
+That loop is not working there, as the next entry explains.
+
+The LNTA output common mode at ff, 85 C and 1.71 V was also run under mismatch (``--corner fast --at
+vdd=1.71``). 200 samples (``--samples 200 --seed 7``) gave 2.8 to 15.0 mV (mean 8.5 mV, sigma 2.4 mV) and 30
+samples with the default seeds gave 5.5 to 14.1 mV. Every sample holds the 20 mV band.
+
+LNTA common-mode trim at ff, 85 C and 1.71 V
+--------------------------------------------
+
+At ff, 85 C and 1.71 V the LNTA inverter alone already sits above vcm, because the lvt pMOS gains more over
+the nMOS there than at any other crossing. The trim can only add pMOS current, so its gate goes to within
+0.37 V of vdd and the trim is off. The common-mode loop gain falls to -11.4 dB, and the output common mode is
+set by the inverter's own balance at 8.1 mV above vcm (lnta_op and stability testbenches, ``--corner fast
+--at vdd=1.71``, schematic). The lnta_common_mode row still holds with every mismatch sample, so the design
+meets its rows there, but the loop has no margin left to absorb a further shift of the nMOS to pMOS balance.
+
+The main pMOS devices MP1 and MP2 were narrowed from 10.5 to 9 um (L 0.35 um, nf 4), in the schematic and in
+the drawn slice, so that the trim keeps conducting. The figures below were first taken in a scratch copy of
+the LNTA netlist with that one change, at the same corners. The noise pair and the W = 9 um margins at tt,
+slow and fast were run with the column wire loads that spice/musaro.spice now holds for the drawn slice, the
+rest with the estimated loads above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - W = 10.5 um
+     - W = 9 um
+   * - trim vsg at ff, 85 C, 1.71 V
+     - 0.37 V
+     - 0.52 V
+   * - LNTA common-mode loop gain at 10 kHz, ff, 85 C, 1.71 V
+     - -11.4 dB
+     - 6.5 dB
+   * - lnta_cm_margin_deg, ff, 85 C, 1.71 V
+     - 180 (no crossing)
+     - 117.7
+   * - lnta_cm_margin_deg, tt / slow / fast
+     - 102.8 / 103.7 / 101.3
+     - 100.4 / 101.5 / 98.1
+   * - cm_error_mv, ff, 85 C, 1.71 V
+     - 8.1
+     - 1.7
+   * - cm_error_mv, 200 samples at ff, 85 C, 1.71 V
+     - 2.8 to 15.0
+     - -6.0 to 9.6
+   * - cm_error_mv, worst of the other seven columns
+     - -3.1
+     - -5.0
+   * - gm_ms, lowest (ss, 85 C, 1.71 V)
+     - 2.50
+     - 2.40
+   * - noise nf_dsb_db, tt
+     - 10.43
+     - 10.65
+   * - startup settle_ns, ff, -20 C, 1.89 V
+     - 74.4
+     - 83.8
+
+The sigma of the sampled common mode rises from 2.4 to 3.2 mV because the loop now carries the CMFB pair's
+own offset, but the worst sample moves from 15.0 to 9.6 mV. Start-up at ff, -20 C and 1.89 V slows by
+9.4 ns, because the trim gates have further to travel. The stability post script now prints the loop's
+low-frequency gain (lnta_cm_gain_db), and the project rows lnta_cm_loop_gain, lnta_gm_range,
+lnta_common_mode_range and lnta_common_mode_trim_low keep the supply and temperature ends in CI, the last
+with 30 mismatch samples at ff, 85 C and 1.71 V.
+
+Start-up limit
+--------------
+
+At power-up vcm, the TIA footer gates and the LNTA trim gates all start at the wrong rail, and the startup
+figure is the latest of three settling terms (startup testbench, schematic, the runs of the crossings table).
+
+- vcm is a divider of two 10.1 kohm high-po legs with 3.22 pF of MIM capacitance at tt (11.8 kohm and
+  3.61 pF at ss, 85 C with high R and C), a time constant of 16 ns at tt and 21 ns with high R and C. It comes
+  within 20 mV of vdd/2 62 ns after the supply reaches 90% at tt and 80 ns with high R and C.
+- While the TIA outputs sit near the upper rail (about 1.68 V), the whole CMFB tail current flows in the sense
+  pair and ML2 charges the footer gate (cm_out). The tail sits at 0.42 V, so R3 (16.9 kohm at tt) passes about
+  25 uA, not the 16 uA of the balanced loop, into C5 (1.17 pF) plus the footer gate, about 1.7 pF together.
+  The footer gate rises at 14 mV/ns at tt and 12 mV/ns with high R and C. The outputs leave the rail once the
+  footer gate passes about 0.55 V and then fall at up to 38 mV/ns. With the vcm capacitor cut to 0.03 pF in a
+  scratch copy, the TIAs alone settle 58.2 ns after the supply reaches 90% at tt and 65.5 ns with high R
+  and C.
+- The LNTA trim gates start at vdd and close in slowly, because each LNTA output is already near vcm while
+  its trim is off and the CMFB pair sees only a small error. The descent starts only once vcm has risen past
+  the LNTA's own balance point, so the vcm term delays this one too. Nominally the LNTA outputs sit within
+  20 mV of their final values long before the trim conducts, and this term sets the figure only where the
+  trim must carry the most current (ff, -20 C and 1.89 V, 74.4 ns). Under mismatch an LNTA whose own
+  balance lies further from vcm waits for its trim.
+
+At tt the vcm and TIA terms end together (62.3 and 63.7 ns). With high R and C the TIA common mode has to
+follow vcm to within about 12 mV, so the vcm term sets the nominal figure (91.4 ns at tt with high R and C and
+91.6 ns at ss, 85 C and 1.71 V, against 65.5 ns for the TIAs alone). Three mismatch samples (``--samples 3``,
+the seeds of the startup_mismatch row) were run at three of the columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Column
+     - Nominal
+     - 3 samples
+     - Last node under mismatch
+   * - tt high RC
+     - 91.4 ns
+     - 117.4 to 121.2 ns
+     - one LNTA output in each sample
+   * - ss 85 C
+     - 91.6 ns
+     - 92.1 to 95.7 ns
+     - TIA output common mode
+   * - ff -20 C
+     - 74.4 ns
+     - 76.1 to 76.7 ns
+     - one LNTA output in each sample
+
+The worst case is tt with high R and C under mismatch, at 121.2 ns, which leaves 28.8 ns against the 150 ns
+of the startup row. The CI corners do not cover it, because the startup_mismatch row reads at most 98.7 ns
+there (at tt, in the CI run that the README reports). A faster vcm would shorten both the TIA term and the
+start of the LNTA trim descent, and would be the first step if more room is needed.
+
+Drawing the slice
+-----------------
+
+These failures were met while drawing layout/slice.tcl. Each was found by the DRC or LVS of
+``signoff run signoff/slice.toml`` unless said otherwise.
+
+- The kit's device generators drew corrupted devices once the script had set ``units microns``, because they
+  assume Magic's internal units. The script leaves the units alone and gives every coordinate with a ``um``
+  suffix.
+- Magic reported 432 via errors (via.4a, via.5a). The generators' source and drain strips of metal1 are
+  0.23 um wide, narrower than a via1 with its enclosure. Each via1 now paints its own 0.26 um of metal1.
+- The metal3 pad that takes the top plate of the CMFB capacitor down was 0.37 um from the MIM, against
+  1.34 um from capm in Magic's rules and 1.2 um from the bottom plate in the KLayout deck. The MIM was moved
+  0.6 um right, and the vdd line to x = 11.35 um to keep its via2s clear of capm.
+- Found by reading the layout, not by a check: the edge tap strips and the vss via pads stopped 0.1 um short
+  of the cell edge, which would leave a gap of that size between abutting slices. Both now reach the edge.
+- At L = 0.15 um the generator puts gate contacts on alternate ends of the fingers without joining them. In
+  the select switches the two gate bars meet only through the select connectors at the right edge, so a
+  missing via2 there would float half the fingers and only LVS would show it.
+
+The LNTA pMOS fingers went from 2.625 to 2.25 um with the change to W = 9 um. They are placed 0.1875 um lower
+so that their gate edge stays where the drawn gate straps meet it, and DRC and LVS passed again.

@@ -128,3 +128,39 @@ Second review
      - clk2x has a stated duty-cycle range of 49 to 51%. The lo_phases bench runs at 49% and prints the I/Q
        gain error and image that result, and the model is to take its I/Q imbalance from that end.
      - The lo_phases bench; the model part is on signoff/pending.
+
+Review of the drawn slice
+-------------------------
+
+The plan for the drawn slice was reviewed again before layout. The two cases that bear on the layout are
+listed here. The other two (R3-1, the shared lo_reset of several copies, and R3-3, the model's gain from a
+commutated block run) belong to the model and the datasheet and are on signoff/pending until those land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-2
+     - A drawn cell with the loop-break pins of the open slice meets a closed schematic of fewer ports, so
+       LVS fails. With the loops closed inside the cell instead, the receiver keeps instantiating the
+       schematic wrapper and every row reads as extracted while all fifteen positions stay schematic.
+     - serious
+     - The drawn cell is ``slice``, with the break pins (fb_p, fb_n, cm_out, cm_ctl) as ports of its own.
+       The closed wrapper is gone, and the receiver closes the loops in the column.
+     - tests/test_netlists.py checks that every one of the fifteen positions names ``slice`` with its
+       full port list. LVS of the cell in signoff/slice.toml (40 devices and 21 ports match).
+   * - R3-4
+     - A slice row measured on a lone slice into one TIA sees Ron plus Z_tia instead of Ron plus
+       15 Z_tia, so it delivers about 2.4 dB more current with faster LO edges and passes a slice that
+       has lost 2 dB.
+     - moderate
+     - The slice bench drives the slice from the LO generator loaded by the mixer gates of fifteen slices,
+       and loads each output with a TIA at a fifteenth of its size (m = 1/15), whose input impedance is
+       exactly fifteen times the TIA's at the same bias.
+     - The slice bench's row slice_gm at every corner. A check of the scaling on the TIA alone gave
+       28.17 and 422.54 ohm at 20 MHz (ratio 15.000, tt, schematic).

@@ -20,57 +20,60 @@ xdec2 phase2_0 phase2_1 sel2_0 sel2_1 sel2_2 sel2_3 vdd vss phase_decoder
 xdec1 phase1_0 phase1_1 sel1_0 sel1_1 sel1_2 sel1_3 vdd vss phase_decoder
 
 * slice column, groups interleaved so each has its centroid at the middle
-xs1 rx_p rx_n lfb_p lfb_n lcm_out1 lcm_ctl1 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs2 rx_p rx_n lfb_p lfb_n lcm_out2 lcm_ctl2 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs3 rx_p rx_n lfb_p lfb_n lcm_out3 lcm_ctl3 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs4 rx_p rx_n lfb_p lfb_n lcm_out4 lcm_ctl4 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs5 rx_p rx_n lfb_p lfb_n lcm_out5 lcm_ctl5 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs6 rx_p rx_n lfb_p lfb_n lcm_out6 lcm_ctl6 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs7 rx_p rx_n lfb_p lfb_n lcm_out7 lcm_ctl7 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs8 rx_p rx_n lfb_p lfb_n lcm_out8 lcm_ctl8 lo0 lo1 lo2 lo3 sel1_0 sel1_1 sel1_2 sel1_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs9 rx_p rx_n lfb_p lfb_n lcm_out9 lcm_ctl9 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs10 rx_p rx_n lfb_p lfb_n lcm_out10 lcm_ctl10 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs11 rx_p rx_n lfb_p lfb_n lcm_out11 lcm_ctl11 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs12 rx_p rx_n lfb_p lfb_n lcm_out12 lcm_ctl12 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs13 rx_p rx_n lfb_p lfb_n lcm_out13 lcm_ctl13 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs14 rx_p rx_n lfb_p lfb_n lcm_out14 lcm_ctl14 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice_open
-xs15 rx_p rx_n lfb_p lfb_n lcm_out15 lcm_ctl15 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice_open
+xs1 rx_p rx_n lfb_p lfb_n lcm_out1 lcm_ctl1 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs2 rx_p rx_n lfb_p lfb_n lcm_out2 lcm_ctl2 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice
+xs3 rx_p rx_n lfb_p lfb_n lcm_out3 lcm_ctl3 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs4 rx_p rx_n lfb_p lfb_n lcm_out4 lcm_ctl4 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice
+xs5 rx_p rx_n lfb_p lfb_n lcm_out5 lcm_ctl5 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs6 rx_p rx_n lfb_p lfb_n lcm_out6 lcm_ctl6 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice
+xs7 rx_p rx_n lfb_p lfb_n lcm_out7 lcm_ctl7 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs8 rx_p rx_n lfb_p lfb_n lcm_out8 lcm_ctl8 lo0 lo1 lo2 lo3 sel1_0 sel1_1 sel1_2 sel1_3 i_p q_p i_n q_n vcm vdd vss slice
+xs9 rx_p rx_n lfb_p lfb_n lcm_out9 lcm_ctl9 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs10 rx_p rx_n lfb_p lfb_n lcm_out10 lcm_ctl10 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice
+xs11 rx_p rx_n lfb_p lfb_n lcm_out11 lcm_ctl11 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs12 rx_p rx_n lfb_p lfb_n lcm_out12 lcm_ctl12 lo0 lo1 lo2 lo3 sel2_0 sel2_1 sel2_2 sel2_3 i_p q_p i_n q_n vcm vdd vss slice
+xs13 rx_p rx_n lfb_p lfb_n lcm_out13 lcm_ctl13 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
+xs14 rx_p rx_n lfb_p lfb_n lcm_out14 lcm_ctl14 lo0 lo1 lo2 lo3 sel4_0 sel4_1 sel4_2 sel4_3 i_p q_p i_n q_n vcm vdd vss slice
+xs15 rx_p rx_n lfb_p lfb_n lcm_out15 lcm_ctl15 lo0 lo1 lo2 lo3 sel8_0 sel8_1 sel8_2 sel8_3 i_p q_p i_n q_n vcm vdd vss slice
 
 * baseband tias
 xtia_i i_p i_n ifb_p ifb_n out_ip out_in icm_out icm_ctl vcm vdd vss tia
 xtia_q q_p q_n qfb_p qfb_n out_qp out_qn qcm_out qcm_ctl vcm vdd vss tia
 
 * estimated wire loads
-* lo: 450 um of shielded metal along the column plus 150 um from the generator, about 0.5 fF/um
-cw_lo0 lo0 vss 0.3p
-cw_lo1 lo1 vss 0.3p
-cw_lo2 lo2 vss 0.3p
-cw_lo3 lo3 vss 0.3p
-* select: each line runs the 450 um column at about 0.2 fF/um
-cw_sel8_0 sel8_0 vss 0.1p
-cw_sel8_1 sel8_1 vss 0.1p
-cw_sel8_2 sel8_2 vss 0.1p
-cw_sel8_3 sel8_3 vss 0.1p
-cw_sel4_0 sel4_0 vss 0.1p
-cw_sel4_1 sel4_1 vss 0.1p
-cw_sel4_2 sel4_2 vss 0.1p
-cw_sel4_3 sel4_3 vss 0.1p
-cw_sel2_0 sel2_0 vss 0.1p
-cw_sel2_1 sel2_1 vss 0.1p
-cw_sel2_2 sel2_2 vss 0.1p
-cw_sel2_3 sel2_3 vss 0.1p
-cw_sel1_0 sel1_0 vss 0.1p
-cw_sel1_1 sel1_1 vss 0.1p
-cw_sel1_2 sel1_2 vss 0.1p
-cw_sel1_3 sel1_3 vss 0.1p
-* input: the column to fifteen lnta gates, 450 um at about 0.3 fF/um
-cw_rx_p rx_p vss 0.15p
-cw_rx_n rx_n vss 0.15p
-* tia inputs: the column to fifteen select blocks, 450 um at about 0.3 fF/um
-cw_i_p i_p vss 0.15p
-cw_i_n i_n vss 0.15p
-cw_q_p q_p vss 0.15p
-cw_q_n q_n vss 0.15p
+* the drawn slices carry the 261 um column, so only the runs to its ends are left here
+* lo: 150 um of shielded metal from the generator to the column, about 0.5 fF/um
+cw_lo0 lo0 vss 0.075p
+cw_lo1 lo1 vss 0.075p
+cw_lo2 lo2 vss 0.075p
+cw_lo3 lo3 vss 0.075p
+* select: the lines run beside the column, outside the slices, 261 um plus 50 um from the
+* decoders at about 0.2 fF/um
+cw_sel8_0 sel8_0 vss 0.06p
+cw_sel8_1 sel8_1 vss 0.06p
+cw_sel8_2 sel8_2 vss 0.06p
+cw_sel8_3 sel8_3 vss 0.06p
+cw_sel4_0 sel4_0 vss 0.06p
+cw_sel4_1 sel4_1 vss 0.06p
+cw_sel4_2 sel4_2 vss 0.06p
+cw_sel4_3 sel4_3 vss 0.06p
+cw_sel2_0 sel2_0 vss 0.06p
+cw_sel2_1 sel2_1 vss 0.06p
+cw_sel2_2 sel2_2 vss 0.06p
+cw_sel2_3 sel2_3 vss 0.06p
+cw_sel1_0 sel1_0 vss 0.06p
+cw_sel1_1 sel1_1 vss 0.06p
+cw_sel1_2 sel1_2 vss 0.06p
+cw_sel1_3 sel1_3 vss 0.06p
+* input: 100 um from the coupling capacitors at about 0.3 fF/um, plus the fb strap that runs
+* 261 um beside the column to tie each slice's fb pin to rx at about 0.2 fF/um
+cw_rx_p rx_p vss 0.08p
+cw_rx_n rx_n vss 0.08p
+* tia inputs: 100 um from the column end to the tias at about 0.3 fF/um
+cw_i_p i_p vss 0.03p
+cw_i_n i_n vss 0.03p
+cw_q_p q_p vss 0.03p
+cw_q_n q_n vss 0.03p
 * baseband outputs: 100 um to the output pins
 cw_out_ip out_ip vss 0.02p
 cw_out_in out_in vss 0.02p

@@ -4,6 +4,7 @@ import pytest
 from musaro import measure
 from musaro.measure import MeasureError
 from musaro.posts import conversion, noise, phase, s11, stability, startup
+from musaro.posts import slice as slice_bench
 from musaro.waves import WaveError
 
 VDD = 1.8
@@ -125,6 +126,17 @@ def test_stability_margins_from_known_loops(run_folder, capsys):
     assert printed["lnta_margin_deg"] == pytest.approx(true_margin(STABLE["lnta"]), abs=0.01)
     assert printed["lnta_cm_margin_deg"] == pytest.approx(true_margin(STABLE["lnta_cm"]), abs=0.01)
     assert printed["tia_margin_deg"] < true_margin(STABLE["tia_i"]) - 5
+    low_gain = 20 * np.log10(abs(STABLE["lnta_cm"][0]) * 500.0 / 550.0)
+    assert printed["lnta_cm_gain_db"] == pytest.approx(low_gain, abs=0.05)
+
+
+def test_stability_reports_a_common_mode_loop_below_unity(run_folder, capsys):
+    write_stability(run_folder, dict(STABLE, lnta_cm=two_pole(0.3, 1e6, 1e8)))
+    stability.run()
+    printed = figures(capsys)
+
+    assert printed["lnta_cm_margin_deg"] == 180
+    assert printed["lnta_cm_gain_db"] == pytest.approx(20 * np.log10(0.3 * 500.0 / 550.0), abs=0.05)
 
 
 def test_stability_worst_side_in_both_orders(run_folder, capsys):
@@ -401,3 +413,79 @@ def test_noise_needs_frozen_phase_zero(run_folder):
     noise_records(run_folder, lo_levels=(0, 0, VDD, 0))
     with pytest.raises(MeasureError, match="not frozen"):
         noise.run()
+
+
+# slice
+
+def slice_record(folder, gconv=0.7e-3, q_sign=1.0, swap_i=False, rf_hz=None, zt=750.0):
+    time = np.arange(0, 80e-9 + 1e-15, 20e-12)
+    lo = slice_bench.LO_HZ
+    offset = slice_bench.OFFSET_HZ
+    rf_hz = lo + offset if rf_hz is None else rf_hz
+    amplitude = 4.2e-3
+    rx = amplitude * np.cos(2 * np.pi * rf_hz * time + 0.4)
+    kickback = 0.2e-3 * np.cos(2 * np.pi * 3 * lo * time)
+
+    # wanted sideband: q leads i by 90 degrees
+    wanted = gconv * amplitude * np.exp(1j * (2 * np.pi * offset * time + 1.1))
+    i_channel = wanted.real
+    q_channel = q_sign * (1j * wanted).real
+    chopping = 6e-6 * np.cos(2 * np.pi * lo * time) + 3e-6 * np.cos(2 * np.pi * 2 * lo * time + 0.3)
+    i_p, i_n = 20e-9 + i_channel / 2 + chopping, 20e-9 - i_channel / 2 + chopping
+    if swap_i:
+        i_p, i_n = i_n, i_p
+    output = (-slice_bench.SLICES * zt * np.exp(-0.3j) * wanted).real
+
+    write_dat(folder / "slice.dat", {
+        "time": time, "v(rx_p)": 0.9 + rx / 2 + kickback, "v(rx_n)": 0.9 - rx / 2 + kickback,
+        "v(out_ip)": 0.9 + output / 2, "v(out_in)": 0.9 - output / 2,
+        "i_ip": i_p, "i_in": i_n,
+        "i_qp": 20e-9 + q_channel / 2 + chopping, "i_qn": 20e-9 - q_channel / 2 + chopping,
+        "supply": 0.7e-3 + 0.1e-3 * np.cos(2 * np.pi * 2 * lo * time)})
+
+
+def test_slice_known_transconductance(run_folder, capsys):
+    slice_record(run_folder)
+    slice_bench.run()
+    printed = figures(capsys)
+
+    assert printed["gconv_ms"] == pytest.approx(0.7, rel=0.01)
+    assert printed["iq_ratio_db"] == pytest.approx(0.0, abs=0.05)
+    assert printed["iq_phase_error_deg"] == pytest.approx(0.0, abs=0.1)
+    assert printed["zt_ohm"] == pytest.approx(750.0, rel=0.01)
+    assert printed["rx_gain_db"] == pytest.approx(20 * np.log10(15 * 0.7e-3 * 750), abs=0.05)
+    assert printed["supply_ma"] == pytest.approx(0.7, rel=0.01)
+
+
+@pytest.mark.parametrize("case", [
+    {"q_sign": -1.0},
+    {"swap_i": True},
+    {"rf_hz": slice_bench.LO_HZ - slice_bench.OFFSET_HZ, "q_sign": -1.0},
+], ids=["q_inverted", "i_swapped", "tone_below_lo"])
+def test_slice_wrong_sign_or_sideband_fails(run_folder, case):
+    slice_record(run_folder, **case)
+    with pytest.raises(MeasureError):
+        slice_bench.run()
+
+
+def test_slice_missing_record(run_folder):
+    with pytest.raises(WaveError, match="no such file"):
+        slice_bench.run()
+
+
+def test_slice_missing_vector(run_folder):
+    slice_record(run_folder)
+    path = run_folder / "slice.dat"
+    path.write_text(path.read_text().replace("i_qn", "i_qx", 1))
+    with pytest.raises(WaveError, match="no vector"):
+        slice_bench.run()
+
+
+def test_slice_garbled_record(run_folder):
+    slice_record(run_folder)
+    path = run_folder / "slice.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        slice_bench.run()

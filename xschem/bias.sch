@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {vcm reference for every cmfb loop} -400 -300 0 0 0.4 0.4 {}
-T {loaded by gates only; 5 kohm with 3.2 pF settles in about 16 ns, so start-up is not held back by vcm} -400 -260 0 0 0.3 0.3 {}
+T {loaded by gates only, 5 kohm with 3.2 pF is a 16 ns time constant and vcm needs about 60 ns to come within 20 mV, the longest start-up term at high resistance and capacitance} -400 -260 0 0 0.3 0.3 {}
 C {devices/opin.sym} -600 -200 0 0 {name=p1 lab=vcm}
 C {devices/iopin.sym} -600 -170 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -600 -140 0 0 {name=p3 lab=vss}

@@ -17,13 +17,14 @@ C {devices/ipin.sym} -900 -160 0 0 {name=p8 lab=cm_ctl}
 C {devices/ipin.sym} -900 -140 0 0 {name=p9 lab=vcm}
 C {devices/iopin.sym} -900 -120 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -900 -100 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -200 0 0 {name=MP1 L=0.35 W=10.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -200 0 0 {name=MP1 L=0.35 W=9 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -170 0 1 {name=l1 lab=out_p}
 C {devices/lab_pin.sym} -480 -230 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l3 lab=in_p}
 C {devices/lab_pin.sym} -480 -200 0 1 {name=l4 lab=vdd}
 T {lvt to conduct at vdd/2, sized below the
-nmos so the trim only adds current} -560 -150 0 0 0.2 0.2 {}
+nmos so the trim only adds current; 9 um
+keeps the trim on at ff, 85 C, 1.71 V} -560 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 50 0 0 {name=MN1 L=0.28 W=13 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 20 0 1 {name=l5 lab=out_p}
 C {devices/lab_pin.sym} -480 80 0 1 {name=l6 lab=vss}
@@ -32,13 +33,14 @@ C {devices/lab_pin.sym} -480 50 0 1 {name=l8 lab=vss}
 T {0.35 mA at vdd/2 and gm 3.3 mS with the
 pmos, l 0.28 tracks the lvt pmos over
 corners} -560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=MP2 L=0.35 W=10.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=MP2 L=0.35 W=9 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l9 lab=out_n}
 C {devices/lab_pin.sym} -80 -230 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l11 lab=in_n}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l12 lab=vdd}
 T {lvt to conduct at vdd/2, sized below the
-nmos so the trim only adds current} -160 -150 0 0 0.2 0.2 {}
+nmos so the trim only adds current; 9 um
+keeps the trim on at ff, 85 C, 1.71 V} -160 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 50 0 0 {name=MN2 L=0.28 W=13 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 20 0 1 {name=l13 lab=out_n}
 C {devices/lab_pin.sym} -80 80 0 1 {name=l14 lab=vss}

@@ -31,26 +31,29 @@ def margin(loop, forward, ret, source, injected, differential=False):
     # which is the loop direction reversed, hence the sign of t_i
     t_v = -v_y / v_x
     t_i = i_y / (injected - i_y)
-    return measure.phase_margin_deg(freq, measure.loop_gain(t_v, t_i))
+    gain = measure.loop_gain(t_v, t_i)
+    return measure.phase_margin_deg(freq, gain), 20 * np.log10(abs(gain[np.argmin(freq)]))
 
 
 def run():
     check_frozen("stability_lo")
     tia = min(margin(f"tia_{side}", [f"{side}_p", f"{side}_n"], [f"{side}fb_p", f"{side}fb_n"],
-                     [f"vt{side}_p", f"vt{side}_n"], 1.0, differential=True)
+                     [f"vt{side}_p", f"vt{side}_n"], 1.0, differential=True)[0]
               for side in ("i", "q"))
-    tia_cm = min(margin(f"tia_{side}_cm", [f"{side}cm_ctl"], [f"{side}cm_out"], [f"vc{side}"], 1.0)
+    tia_cm = min(margin(f"tia_{side}_cm", [f"{side}cm_ctl"], [f"{side}cm_out"], [f"vc{side}"], 1.0)[0]
                  for side in ("i", "q"))
     lnta = margin("lnta", ["rx_p", "rx_n"], ["lfb_p", "lfb_n"], ["vl_p", "vl_n"], 1.0,
-                  differential=True)
+                  differential=True)[0]
     slices = range(1, SLICES + 1)
-    lnta_cm = margin("lnta_cm", [f"lcm_ctl{k}" for k in slices], [f"lcm_out{k}" for k in slices],
-                     [f"vlc{k}" for k in slices], float(SLICES))
+    lnta_cm, lnta_cm_gain = margin("lnta_cm", [f"lcm_ctl{k}" for k in slices],
+                                   [f"lcm_out{k}" for k in slices], [f"vlc{k}" for k in slices],
+                                   float(SLICES))
 
     emit("tia_margin_deg", tia)
     emit("tia_cm_margin_deg", tia_cm)
     emit("lnta_margin_deg", lnta)
     emit("lnta_cm_margin_deg", lnta_cm)
+    emit("lnta_cm_gain_db", lnta_cm_gain)
 
 
 if __name__ == "__main__":
