@@ -105,8 +105,7 @@ The LO generator divides at 1.2 GHz at ss, 85 C and 1.71 V with 4.0 ps of skew (
 4.2 ps), and at ff, -20 C and 1.89 V with 1.05 ps. The TIA reaches 38.7 ohm at ss, 85 C and 1.71 V with its
 margins above 70 degrees, and 54.1 degrees of common-mode margin at ff, -20 C and 1.89 V. The LNTA output
 common mode sits 8.2 mV above vcm at ff, 85 C and 1.71 V, where its trim current is nearly zero. The other
-blocks and the passive-against-transistor crossings were not run, and the crossings stay open on
-signoff/pending.
+blocks and the passive-against-transistor crossings were run later (see the crossings entry below).
 
 Divider state with the clock stopped
 ------------------------------------
@@ -296,7 +295,8 @@ Every row holds at every column except tia_input_impedance, which misses everywh
 signoff/pending. The closest passes are lo_skew at ss, 85 C and 1.71 V (4.196 ps against 4.2 ps) and the TIA
 common-mode margin at ff, -20 C and 1.89 V (51.4 degrees). The LNTA common-mode margin of 180 degrees at ff,
 85 C and 1.71 V is the stability post script's reading for a loop that stays below unity at every frequency.
-That loop is not working there, as the next entry explains.
+That loop is not working there, as the next entry explains. The lo_skew figures in this table predate the
+LO generator change described under "LO skew at ss, 85 C and 1.71 V".
 
 The LNTA output common mode at ff, 85 C and 1.71 V was also run under mismatch (``--corner fast --at
 vdd=1.71``). 200 samples (``--samples 200 --seed 7``) gave 2.8 to 15.0 mV (mean 8.5 mV, sigma 2.4 mV) and 30
@@ -362,6 +362,57 @@ own offset, but the worst sample moves from 15.0 to 9.6 mV. Start-up at ff, -20 
 low-frequency gain (lnta_cm_gain_db), and the project rows lnta_cm_loop_gain, lnta_gm_range,
 lnta_common_mode_range and lnta_common_mode_trim_low keep the supply and temperature ends in CI, the last
 with 30 mismatch samples at ff, 85 C and 1.71 V.
+
+LO skew at ss, 85 C and 1.71 V
+------------------------------
+
+Once the drawn slices carried the LO lines along the column, the estimated LO wire load of the lo_phases
+bench fell from 0.3 to 0.17 pF, and the skew at ss, 85 C and 1.71 V rose from 4.196 to 4.240 ps, over the
+4.2 ps of the lo_skew row (``signoff sim signoff/musaro.toml lo_phases --corner slow --at temp=85``,
+schematic). The phases sat at +4.02, -4.24, +0.57 and -0.35 ps from their quarter-period places, so lo0 was
+late and lo1 early. In both divider latches the node driven by the NOR fell later than its complement
+driven by the NAND, because one 1 um nMOS pulled it down against the NAND's two 2 um nMOS in series. The
+earlier sizing had matched the two gates' input loads, not their pull-down strength. A smaller part, which
+moves with temperature, comes from the clock pass gate (MP_clock_pass), which passes the rising edge of
+``clock`` 17 ps after ``clock_bar`` and so opens the master latch slightly late against the slave.
+
+The NOR pull-down nMOS of both latches went from 1 to 1.1 um and the NOR pMOS from 3 to 2.9 um, which keeps
+the input at 4 um of gate. The NOR-side fall now lags by 1.5 to 1.7 ps instead of about 3.2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - lo_phases skew_ps, schematic
+     - before
+     - after
+   * - tt (1.8 V, 27 C)
+     - 1.444
+     - 0.396
+   * - slow (1.71 V, -20 C)
+     - 2.776
+     - 1.524
+   * - fast (1.89 V, 85 C)
+     - 2.282
+     - 1.784
+   * - ss, 85 C, 1.71 V
+     - 4.240
+     - 2.657
+   * - worst of the twelve supply and temperature ends at the three corners
+     - 4.240
+     - 2.657
+
+Overlap stays at 0 ps everywhere, and the LO power at tt rises by 0.01 mW. The skew moves by about 1.7 ps for
+each 0.1 um of the NOR nMOS at ss, 85 C, so those widths are critical. Six other changes were tried first and
+failed: the clock pass gate widened to 3 um (5.95 ps), the NOR nMOS at 1.5 or 1.2 um (8.71 and 4.44 ps), the
+second NOR nMOS at 0.42 um (4.30 ps), the true-side pass nMOS at 2.4 um (4.27 ps) and the NOR pMOS at 2.8 um
+alone (4.41 ps). The row lo_skew_range now keeps the twelve ends in CI.
+
+The lo_alignment post script then failed at ff, 85 C and 1.71 V with "lo3 rises 0 times in 1 LO periods".
+Every trial had started aligned, but the one-period window opened three clk2x periods after the later
+release, and lo3 rose 0.2 ps before it. The window now opens midway between two phase rises
+(``quiet_start`` in musaro/lo.py), and every saved lo_alignment record reads 0 misaligned starts. The row
+lo_alignment_range keeps the twelve ends in CI.
 
 Start-up limit
 --------------

@@ -240,6 +240,21 @@ def phase_index(t, phases, times, level):
     return np.argmax(high, axis=0)
 
 
+def quiet_start(t, phases, level, period, after):
+    """A window start midway between two phase rises, within an eighth of a period of after.
+
+    A whole-period window that opened on a rising edge could count that edge
+    once or not at all, depending on a fraction of a picosecond.
+    """
+    t = _time(t)
+    phases = _phases(t, phases)
+    rises = np.sort(np.concatenate([crossings(t, phase, level, 1) for phase in phases]))
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        raise LoError(f"no phase rises after {after:g} s")
+    return rises[0] - period / 8
+
+
 def start_offset(t, phases_a, phases_b, level, period, t_start, t_stop):
     """Phase of copy b behind copy a in quarter periods (0 when both started together).
 

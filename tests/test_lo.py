@@ -208,6 +208,17 @@ def test_start_offset_counts_quarters_behind(quarters):
     assert lo.start_offset(t, phases, later, VDD / 2, PERIOD, 2e-9, 2e-9 + PERIOD) == quarters
 
 
+def test_quiet_start_sits_between_rises():
+    t, phases = four_phases(periods=5)
+    on_edge = 0.2e-9 + 2 * PERIOD + PERIOD / 4
+    start = lo.quiet_start(t, phases, VDD / 2, PERIOD, on_edge)
+    assert start == pytest.approx(on_edge - PERIOD / 8, abs=2e-12)
+    later = delayed(t, phases, PERIOD / 4 + 10e-12)
+    assert lo.start_offset(t, phases, later, VDD / 2, PERIOD, start, start + PERIOD) == 1
+    with pytest.raises(lo.LoError, match="no phase rises"):
+        lo.quiet_start(t, phases, VDD / 2, PERIOD, t[-1])
+
+
 def test_start_offset_fails_when_copy_b_drifts():
     t, phases = four_phases(periods=5)
     t2, slow = four_phases(periods=5)

@@ -63,7 +63,8 @@ def measure(run):
         in_window = any(low <= offset <= high for offset in offsets)
 
         # both copies have started three clk2x periods after the later release
-        start = max(releases[copy][trial] for copy in COPIES) + 3 * clock_period
+        after = max(releases[copy][trial] for copy in COPIES) + 3 * clock_period
+        start = lo.quiet_start(t, phases["a"], level, period, after)
         quarters = lo.start_offset(t, phases["a"], phases["b"], level, period,
                                    start, start + period)
         print(f"trial {trial}: releases {offsets[0] * 1e12:+.1f} and {offsets[1] * 1e12:+.1f} ps "
