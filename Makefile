@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout test typical signoff clean
+.PHONY: all netlists layout picture test typical signoff clean
 
 all: netlists layout
 
@@ -25,6 +25,12 @@ layout: build/gds/slice.gds
 build/gds/slice.gds: layout/slice.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null
+
+# committed picture of the drawn slice
+picture: doc/slice_layout.png
+
+doc/slice_layout.png: build/gds/slice.gds layout/slice_png.py
+	klayout -zz -r layout/slice_png.py
 
 test:
 	$(PYTHON) -m pytest -q tests

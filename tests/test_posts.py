@@ -359,21 +359,39 @@ def test_startup_ends_away_from_operating_point(run_folder):
 BOLTZMANN_300K = 4 * 1.380649e-23 * 300.15
 
 
-def noise_records(folder, lo_levels=(VDD, 0, 0, 0), poly_scale=1.0):
+EXTRACTED_SLICE = """* slice, extracted by Magic
+.subckt slice rx_p rx_n fb_p fb_n cm_out cm_ctl lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 i_p q_p i_n q_n vcm vdd vss
+X0 i_p sel2 bb2 vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X1 lnta_n rx_n vss vss sky130_fd_pr__nfet_01v8 ad=0.47 pd=3.54 as=0.94 ps=7.08 w=3.25 l=0.28
+X9 lnta_n lo1 bb3 vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=1.55 ps=10.62 w=5 l=0.15
+X66 fb_p lnta_p vss sky130_fd_pr__res_high_po_1p41 l=5.75
+C0 lnta_p vss 1e-15
+.ends
+"""
+# schematic names and their places in the extracted slice
+EXTRACTED_NAMES = {"r.xdut.xs1.xlnta.xr1": "r.xdut.xs1.x66.x0.rbody",
+                   "m.xdut.xs1.xsel.xm3": "m.xdut.xs12.x0.msky130_fd_pr__nfet_01v8_lvt",
+                   "m.xdut.xs1.xmix.xm6": "m.xdut.xs3.x9.msky130_fd_pr__nfet_01v8_lvt"}
+
+
+def noise_records(folder, lo_levels=(VDD, 0, 0, 0), poly_scale=1.0, extracted=False):
     write_dat(folder / "noise_lo.dat", {f"v(xdut.lo{k})": [level] for k, level in enumerate(lo_levels)})
     terms = {
         "a_i": {"rsp": 2e-18, "rsn": 2e-18, "r.xdut.xs1.xlnta.xr1": 1e-18, "m.xdut.xtia_i.xmn1": 5e-19,
                 "rclk": 1e-24},
         "a_q": {"rsp": 1e-22, "rsn": 1e-22, "r.xdut.xs1.xlnta.xr1": 1e-22, "m.xdut.xtia_q.xmn1": 5e-19,
                 "rclk": 1e-24},
-        "b_i": {"rsp": 1e-17, "rsn": 1e-17, "r.xdut.xs1.xlnta.xr1": 1e-17, "m.xdut.xtia_i.xmn1": 4e-15,
-                "rclk": 1e-24},
+        "b_i": {"rsp": 1e-17, "rsn": 1e-17, "r.xdut.xs1.xlnta.xr1": 1e-17, "m.xdut.xtia_i.xmn1": 3e-15,
+                "m.xdut.xs1.xsel.xm3": 6e-16, "m.xdut.xs1.xmix.xm6": 4e-16, "rclk": 1e-24},
         "b_q": {"rsp": 1e-22, "rsn": 1e-22, "r.xdut.xs1.xlnta.xr1": 1e-22, "m.xdut.xtia_q.xmn1": 4e-15,
                 "rclk": 1e-24},
     }
+    if extracted:
+        (folder / "cells.spice").write_text(EXTRACTED_SLICE)
     for name, values in terms.items():
         columns = {"frequency": [620e6]}
-        columns.update({f"onoise_{device}": [value] for device, value in values.items()})
+        columns.update({f"onoise_{EXTRACTED_NAMES.get(device, device) if extracted else device}": [value]
+                        for device, value in values.items()})
         columns["onoise_spectrum"] = [sum(values.values())]
         write_dat(folder / f"noise_{name}.dat", columns)
     for side in ("i", "q"):
@@ -401,6 +419,28 @@ def test_noise_split_estimate(run_folder, capsys):
     assert printed["nf_dsb_db"] == pytest.approx(expected, abs=1e-3)
     assert printed["poly_noise_ratio_low"] == pytest.approx(1.0, abs=1e-3)
     assert printed["z_node_ohm"] == pytest.approx(20.0)
+
+
+def test_noise_groups_the_extracted_slice_by_gate(run_folder, capsys):
+    noise_records(run_folder)
+    noise.run()
+    schematic = figures(capsys)
+    noise_records(run_folder, extracted=True)
+    noise.run()
+    extracted = figures(capsys)
+
+    assert extracted["nf_dsb_db"] == pytest.approx(schematic["nf_dsb_db"], abs=1e-9)
+    assert extracted["nf_front_db"] == pytest.approx(schematic["nf_front_db"], abs=1e-9)
+    named = noise.groups()
+    assert ".xs12.x0." in named["back"] and ".xs3.x9." in named["back"]
+    assert ".xs15.x1." in named["front"] and ".xs1.x66." in named["front"]
+
+
+def test_noise_fails_on_an_extracted_device_it_cannot_place(run_folder):
+    noise_records(run_folder, extracted=True)
+    (run_folder / "cells.spice").write_text(EXTRACTED_SLICE.replace("X9 ", "X8 "))
+    with pytest.raises(MeasureError, match="matches no group"):
+        noise.run()
 
 
 def test_noise_poly_resistor_off(run_folder):

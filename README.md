@@ -64,17 +64,19 @@ core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on 8 cores.
 
 ## Setting up and running
 
-The tools (ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, and `signoff`) are those of the project's
-machine image. On a fresh machine, from the repository root:
+The tools (ngspice, xschem, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`) are those of
+the project's machine image. On a fresh machine, from the repository root:
 
 ```
 python3 -m pip install -r requirements.txt && make typical
 make test
 ```
 
-The first command netlists every schematic and runs the conversion bench at the typical corner. The second
-runs the measurement tests. CI (`.ci/run`) installs the Python packages, builds the netlists, runs `make test`
-and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+The first command netlists every schematic, draws the slice (`make layout`, which writes
+build/gds/slice.gds) and runs the conversion bench at the typical corner on the extracted slice. The second
+runs the measurement tests. CI (`.ci/run`) installs the Python packages, builds the netlists and the layout,
+runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`make picture` redraws doc/slice_layout.png from the layout with KLayout.
 
 `signoff` is the project's sign-off tool and is needed to run the benches at their corners. The last line of
 `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
@@ -104,8 +106,9 @@ the CI run named under Results).
 |---|---|
 | xschem/ | leaf cells: lnta, mixer, phase_select, tia, lo_generator, phase_decoder, bias |
 | spice/ | the unit slice and the receiver above the leaf cells |
+| layout/ | the Magic script that draws the slice, and the KLayout script that pictures it |
 | benches/ | ngspice decks, one a bench |
 | musaro/ | measurement code and the benches' post scripts |
 | tests/ | pytest tests, self-written cases in tests/cases, planted faults in tests/faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the receiver, and the drawn slice), the locked limits and the pending list |
 | doc/ | design review, design notes |
