@@ -131,7 +131,11 @@ The supply and temperature ranges (1.71 to 1.89 V, -20 to 85 C) cross the proces
 places that the CI corners leave out. Each block's shortest testbench was run once at five of them, and once
 at each CI corner for comparison. Every figure is from the schematic with the column wire loads estimated in
 spice/musaro.spice (0.3 pF on each LO line, 0.15 pF on each rx and TIA input line), one run a testbench and
-corner with mismatch off (``signoff sim`` with ``--samples 0``). The columns are these runs:
+corner with mismatch off (``signoff sim`` with ``--samples 0``). The table was taken before the three
+changes that it led to (the LNTA pMOS at 9 um, the divider latches' NOR at 1.1 um and vcm at 0.8 pF), which
+the entries after it describe. The supply and temperature ends of the current design are held by the
+project rows ending in ``_range`` and by startup_hot_slow, at every CI corner on the extracted slices, and
+their figures are in the README. The columns are these runs:
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +302,12 @@ common-mode margin at ff, -20 C and 1.89 V (51.4 degrees). The LNTA common-mode 
 That loop is not working there, as the next entry explains. The lo_skew figures in this table predate the
 LO generator change described under "LO skew at ss, 85 C and 1.71 V".
 
+ss at -20 C and 1.89 V, which the list above leaves out, gives the least TIA common-mode margin of the
+design: 46.1 degrees on the extracted slices (stability bench, slow corner at 1.89 V, in the CI run of commit
+5287286) and 45.8 degrees on the schematic, against the 45 degrees of the row. The row
+tia_cm_stability_range keeps both supply ends in CI. A larger C5 would add margin but would slow the TIA's
+start-up, which is the longest start-up term at fast.
+
 The LNTA output common mode at ff, 85 C and 1.71 V was also run under mismatch (``--corner fast --at
 vdd=1.71``). 200 samples (``--samples 200 --seed 7``) gave 2.8 to 15.0 mV (mean 8.5 mV, sigma 2.4 mV) and 30
 samples with the default seeds gave 5.5 to 14.1 mV. Every sample holds the 20 mV band.
@@ -418,7 +428,8 @@ Start-up limit
 --------------
 
 At power-up vcm, the TIA footer gates and the LNTA trim gates all start at the wrong rail, and the startup
-figure is the latest of three settling terms (startup testbench, schematic, the runs of the crossings table).
+figure is the latest of three settling terms. The first analysis below was made with the first bias cell
+(3.2 pF on vcm) and the LNTA pMOS at 10.5 um (startup testbench, schematic, the runs of the crossings table).
 
 - vcm is a divider of two 10.1 kohm high-po legs with 3.22 pF of MIM capacitance at tt (11.8 kohm and
   3.61 pF at ss, 85 C with high R and C), a time constant of 16 ns at tt and 21 ns with high R and C. It comes
@@ -427,46 +438,148 @@ figure is the latest of three settling terms (startup testbench, schematic, the 
   pair and ML2 charges the footer gate (cm_out). The tail sits at 0.42 V, so R3 (16.9 kohm at tt) passes about
   25 uA, not the 16 uA of the balanced loop, into C5 (1.17 pF) plus the footer gate, about 1.7 pF together.
   The footer gate rises at 14 mV/ns at tt and 12 mV/ns with high R and C. The outputs leave the rail once the
-  footer gate passes about 0.55 V and then fall at up to 38 mV/ns. With the vcm capacitor cut to 0.03 pF in a
-  scratch copy, the TIAs alone settle 58.2 ns after the supply reaches 90% at tt and 65.5 ns with high R
-  and C.
-- The LNTA trim gates start at vdd and close in slowly, because each LNTA output is already near vcm while
-  its trim is off and the CMFB pair sees only a small error. The descent starts only once vcm has risen past
-  the LNTA's own balance point, so the vcm term delays this one too. Nominally the LNTA outputs sit within
-  20 mV of their final values long before the trim conducts, and this term sets the figure only where the
-  trim must carry the most current (ff, -20 C and 1.89 V, 74.4 ns). Under mismatch an LNTA whose own
-  balance lies further from vcm waits for its trim.
+  footer gate passes about 0.55 V and then fall at up to 38 mV/ns.
+- The LNTA trim gates start at vdd, coupled up by C1, so each LNTA output starts at its inverter's own
+  balance point. While the TIA outputs sit at the rail they push current through RFB and the switches into
+  the LNTA outputs, and the trim settles against that current. When the TIAs leave the rail the LNTA outputs
+  dip below their final value and then follow vcm up, with a lag of about 16 mV while vcm is still rising.
 
-At tt the vcm and TIA terms end together (62.3 and 63.7 ns). With high R and C the TIA common mode has to
-follow vcm to within about 12 mV, so the vcm term sets the nominal figure (91.4 ns at tt with high R and C and
-91.6 ns at ss, 85 C and 1.71 V, against 65.5 ns for the TIAs alone). Three mismatch samples (``--samples 3``,
-the seeds of the startup_mismatch row) were run at three of the columns.
+With the LNTA pMOS at 10.5 um the dip was 18 mV at tt, just inside the 20 mV band, and the figure was 63.7 ns
+at tt. Narrowing the pMOS to 9 um moves each inverter's own balance further below vcm, and the dip grew to
+30 mV. On the extracted slices the figure went to 109.4 ns at tt, 87.8 ns at slow and 123.0 ns at fast (CI
+run of commit 79753ee), and to 132.8 ns at tt with high R and C, or 134.3 to 135.7 ns with three mismatch
+samples there (scratch configuration, extracted). That left 14 ns against the 150 ns of the startup row.
+
+Doubling the LNTA CMFB tail current (R3 at 8 um, scratch copy, schematic) brought the LNTA term forward but
+left the figure where it was (107.3 ns at tt against 102.4 ns), because the TIAs then settled last, dragged
+by the same vcm ramp. The vcm capacitor was cut from 3.2 to 0.8 pF instead (a 20 um square MIM), which gives
+a 4 ns time constant, so the common-mode loops start from a settled vcm. The noise estimate did not move
+(10.54 dB, noise bench, tt, extracted). Every figure below is on the extracted slices; the CI corners come
+from ``signoff sim signoff/musaro.toml startup`` and the other columns from a scratch configuration with
+those corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 36
+   :widths: 40 20 20 20
 
    * - Column
-     - Nominal
-     - 3 samples
-     - Last node under mismatch
-   * - tt high RC
-     - 91.4 ns
-     - 117.4 to 121.2 ns
-     - one LNTA output in each sample
-   * - ss 85 C
-     - 91.6 ns
-     - 92.1 to 95.7 ns
-     - TIA output common mode
-   * - ff -20 C
-     - 74.4 ns
-     - 76.1 to 76.7 ns
-     - one LNTA output in each sample
+     - vcm 3.2 pF
+     - vcm 0.8 pF
+     - last node
+   * - tt
+     - 109.4 ns
+     - 82.2 ns
+     - LNTA outputs
+   * - slow
+     - 87.8 ns
+     - 74.9 ns
+     - TIA outputs
+   * - fast
+     - 123.0 ns
+     - 100.8 ns
+     - TIA outputs
+   * - ss, 85 C, 1.71 V
+     - 94.1 ns
+     - 93.9 ns
+     - TIA outputs
+   * - tt, high R and C
+     - 132.8 ns
+     - 94.0 ns
+     - LNTA outputs
+   * - tt, high R and C, 3 mismatch samples
+     - 134.3 to 135.7 ns
+     - 95.3 to 96.4 ns
+     - LNTA outputs
+   * - ff, 85 C, 1.71 V
+     - 73.4 ns
+     - 72.7 ns
+     - TIA outputs
+   * - ff, -20 C, 1.89 V
+     - 85.7 ns
+     - 64.2 ns
+     - TIA outputs
+   * - tt, low R and C
+     - 88.8 ns
+     - 71.2 ns
+     - LNTA outputs
 
-The worst case is tt with high R and C under mismatch, at 121.2 ns, which leaves 28.8 ns against the 150 ns
-of the startup row. The CI corners do not cover it, because the startup_mismatch row reads at most 98.7 ns
-there (at tt, in the CI run that the README reports). A faster vcm would shorten both the TIA term and the
-start of the LNTA trim descent, and would be the first step if more room is needed.
+At fast the TIA outputs leave the rail last, at about 14 mV/ns, limited by their CMFB tail current into the
+footer gate, and undershoot vcm by 25 mV before they settle. That is now the longest term, at 100.8 ns, which
+leaves 49 ns against the row. A larger TIA CMFB tail current would be the next step if more room is needed.
+
+Schematic against extracted slices
+----------------------------------
+
+The receiver benches were run on the schematic slice (``signoff sim signoff/musaro.toml BENCH --schematic
+--samples 0`` at each corner, commit 5287286) and on the extracted slice in all fifteen positions (the CI
+run of the same commit that the README reports). Both use the same estimated wire loads outside the
+column, so the difference is what the drawn slice adds: its wiring capacitance (400 fF a slice) and its
+devices finger by finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, schematic / extracted
+     - tt
+     - slow
+     - fast
+   * - conversion gain (dB)
+     - 17.93 / 18.27
+     - 14.21 / 14.22
+     - 18.05 / 18.50
+   * - sideband of I + jQ (dB)
+     - 48.84 / 47.74
+     - 39.23 / 40.14
+     - 46.83 / 48.36
+   * - S11, worst of six (dB)
+     - -16.02 / -15.74
+     - -17.40 / -17.68
+     - -15.00 / -14.67
+   * - bandwidth (MHz)
+     - 97.1 / 95.2
+     - 77.7 / 75.4
+     - 121.7 / 119.1
+   * - phase error (deg)
+     - 0.725 / 0.775
+     - 0.394 / 0.411
+     - 0.854 / 0.886
+   * - noise figure estimate (dB)
+     - 10.65 / 10.54
+     - 
+     - 
+   * - power (mW)
+     - 47.86 / 48.87
+     - 
+     - 
+   * - TIA margin (deg)
+     - 91.8 / 92.2
+     - 87.9 / 88.0
+     - 94.7 / 95.2
+   * - TIA common-mode margin (deg)
+     - 58.5 / 58.7
+     - 58.2 / 58.7
+     - 69.9 / 70.1
+   * - LNTA margin (deg)
+     - 139.4 / 138.1
+     - 138.1 / 135.9
+     - 140.2 / 139.1
+   * - LNTA common-mode margin (deg)
+     - 99.7 / 99.8
+     - 100.8 / 100.8
+     - 97.3 / 97.8
+   * - start-up (ns)
+     - 76.3 / 82.2
+     - 79.8 / 74.9
+     - 94.3 / 100.8
+
+Only the sideband moved by more than 1 dB (-1.1 dB at tt, +0.9 dB at slow, +1.5 dB at fast). The image sits
+40 to 48 dB down, where 1 dB is a change of about 0.1% in the combined I/Q gain and phase error, and the
+drawn slice is not exactly symmetric: its lnta_p node carries 34.1 fF and lnta_n 30.9 fF, while the four
+baseband lines and the four LO lines match within 0.1 fF. The bandwidth fell by 2 to 3 MHz because each TIA
+input line now carries 15 times 33.5 fF of drawn select-switch and line capacitance. Power rose by 1.0 mW at
+tt, which was not broken down further. Start-up moved by 5 to 6 ns either way because it ends on a slow
+common-mode tail (see the start-up entry). No figure moved by more than 1 degree.
 
 Drawing the slice
 -----------------

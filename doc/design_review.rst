@@ -85,7 +85,9 @@ First review
      - serious
      - KLU and a 20 ps maximum step in transients, start-up at LO 0.4 GHz, planted circuit faults aimed at
        the stability and function rows only.
-     - One timed CI run in a clean clone, with its wall time in the README.
+     - One timed CI run in a clean clone, with its wall time in the README. With the extracted slices it
+       took 38 minutes and 248 CPU-minutes on 8 cores, over the 30 minutes aimed at, and stays on
+       signoff/pending.
 
 Second review
 -------------

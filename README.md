@@ -21,46 +21,63 @@ A static divide-by-two with AND gating makes the four LO phases from a clock at 
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), from
-the `signoff run` that `.ci/run` made on a clean clone on 2026-12-20, at the corners tt (1.8 V, 27 C), slow
-(ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V, 85 C). Worst is the worst corner or mismatch sample,
-and the range spans all runs of the row. No layout is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 5287286 on
+2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V,
+85 C, low R and C). The receiver benches (conversion, s11, phase, noise, stability, startup) and the slice
+bench simulate the extracted layout of the slice (capacitance only) in all fifteen positions, with the
+LO generator, TIAs, decoders and bias as schematics with estimated wire loads. The block benches (lnta_op,
+tia_loop, lo_phases, lo_alignment) simulate schematics. Worst is the worst corner or mismatch sample, and the
+range spans all runs of the row. A row with `at` also runs at the supply and temperature ends it names.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| function (sideband of I + jQ) | at least 20 dB | 39.8 dB | slow | 39.8 to 48.9 dB | met |
-| function_typical | at least 20 dB | 48.9 dB | tt | | met |
-| conversion_gain | at least 10 dB | 14.3 dB | slow | 14.3 to 18.3 dB | met (schematic); extraction open |
-| input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | -14.7 dB | fast | -17.3 to -14.7 dB | met (schematic); extraction open |
-| bandwidth | at least 50 MHz | 77.7 MHz | slow | 77.7 to 121.7 MHz | met |
-| phase_error | at most 3 deg | 0.82 deg | fast | 0.35 to 0.82 deg | met (schematic); extraction open |
-| phase_error_mismatch (4 samples) | at most 3 deg | 0.79 deg | tt | 0.59 to 0.79 deg | met |
-| noise_figure (DSB estimate from .noise) | at most 12 dB | 10.4 dB | tt | | met |
-| power | at most 60 mW | 49.8 mW | tt | | met |
-| tia_stability | at least 45 deg | 87.9 deg | slow | 87.9 to 94.7 deg | met |
-| tia_stability_mismatch (3 samples) | at least 45 deg | 91.7 deg | tt | 91.7 to 91.9 deg | met |
-| tia_cm_stability | at least 45 deg | 58.6 deg | slow | 58.6 to 70.3 deg | met |
-| lnta_stability | at least 45 deg | 138.7 deg | slow | 138.7 to 140.2 deg | met |
-| lnta_cm_stability | at least 45 deg | 101.3 deg | fast | 101.3 to 103.7 deg | met |
-| startup | at most 150 ns | 76.2 ns | slow | 63.7 to 76.2 ns | met |
-| startup_mismatch (3 samples) | at most 150 ns | 98.7 ns | tt | 95.5 to 98.7 ns | met |
-| lo_alignment (project row) | 0 misaligned starts | 0 | every corner | | met |
-| lnta_gm (project row) | at least 2.2 mS | 2.58 mS | slow | 2.58 to 3.77 mS | met |
-| lnta_common_mode (project row) | within 20 mV of vcm | -2.9 mV | fast | -2.9 to -0.5 mV | met |
-| tia_input_impedance (project row) | at most 20 ohm | 50.6 ohm | slow | 25.5 to 50.6 ohm | missed, on signoff/pending |
-| lo_skew (project row) | at most 4.2 ps | 3.1 ps | slow | 1.1 to 3.1 ps | met |
-| lo_overlap (project row) | 0 ps | 0 ps | every corner | | met |
-| poly_noise_low, poly_noise_high (project rows) | 0.9 to 1.1 of 4kTR | 1.00 | every corner | | met |
-| rejection, model_agreement, rejection and IIP3 stretch | | | | | not built yet (model) |
-| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | | | | | not built yet (control logic) |
+| Row | Limit | Netlist | Worst | Where | Range | Status |
+|---|---|---|---|---|---|---|
+| function (sideband of I + jQ) | at least 20 dB | extracted slices | 40.1 dB | slow | 40.1 to 48.4 dB | met |
+| function_typical | at least 20 dB | extracted slices | 47.7 dB | tt | | met |
+| conversion_gain | at least 10 dB | extracted slices | 14.2 dB | slow | 14.2 to 18.5 dB | met |
+| input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -14.7 dB | fast | -17.7 to -14.7 dB | met |
+| bandwidth | at least 50 MHz | extracted slices | 75.4 MHz | slow | 75.4 to 119.1 MHz | met |
+| phase_error | at most 3 deg | extracted slices | 0.89 deg | fast | 0.41 to 0.89 deg | met |
+| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.93 deg | tt | 0.71 to 0.93 deg | met |
+| noise_figure (DSB estimate from .noise) | at most 12 dB | extracted slices | 10.5 dB | tt | | met |
+| power | at most 60 mW | extracted slices | 48.9 mW | tt | | met |
+| tia_stability | at least 45 deg | extracted slices | 88.0 deg | slow | 88.0 to 95.2 deg | met |
+| tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.3 deg | tt | 92.3 to 92.5 deg | met |
+| tia_cm_stability | at least 45 deg | extracted slices | 58.7 deg | tt | 58.7 to 70.1 deg | met |
+| lnta_stability | at least 45 deg | extracted slices | 135.9 deg | slow | 135.9 to 139.1 deg | met |
+| lnta_cm_stability | at least 45 deg | extracted slices | 97.8 deg | fast | 97.8 to 100.8 deg | met |
+| startup | at most 150 ns | extracted slices | 100.8 ns | fast | 74.9 to 100.8 ns | met |
+| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 84.5 ns | tt | 83.5 to 84.5 ns | met |
+| startup_hot_slow (project row) | at most 150 ns | extracted slices | 93.9 ns | slow, 85 C | | met |
+| lnta_cm_loop_gain (project row, both supply ends) | at least 0 dB | extracted slices | 5.6 dB | fast, 1.71 V | 5.6 to 20.3 dB | met |
+| slice_gm (project row, slice bench) | at least 0.31 mS | extracted slice | 0.423 mS | slow | 0.423 to 0.858 mS | met |
+| lo_alignment (project row) | 0 misaligned starts | schematic | 0 | every corner | | met |
+| lo_alignment_range (project row) | 0 misaligned starts | schematic | 0 | every end | | met |
+| lnta_gm (project row) | at least 2.2 mS | schematic | 2.48 mS | slow | 2.48 to 3.63 mS | met |
+| lnta_gm_range (project row) | at least 2.2 mS | schematic | 2.40 mS | slow, 85 C, 1.71 V | 2.40 to 4.33 mS | met |
+| lnta_common_mode (project row) | within 20 mV of vcm | schematic | -5.0 mV | fast | -5.0 to -1.5 mV | met |
+| lnta_common_mode_range (project row) | within 20 mV of vcm | schematic | -5.8 mV | slow, 85 C, 1.89 V | -5.8 to 1.7 mV | met |
+| lnta_common_mode_trim_low (project row, 30 samples) | within 20 mV of vcm | schematic | 11.7 mV | fast, 1.71 V | -2.9 to 11.7 mV | met |
+| tia_input_impedance (project row) | at most 20 ohm | schematic | 50.3 ohm | slow | 25.4 to 50.3 ohm | missed, on signoff/pending |
+| lo_skew (project row) | at most 4.2 ps | schematic | 1.78 ps | fast | 0.40 to 1.78 ps | met |
+| lo_skew_range (project row) | at most 4.2 ps | schematic | 2.66 ps | slow, 85 C, 1.71 V | 0.81 to 2.66 ps | met |
+| lo_overlap (project row) | 0 ps | schematic | 0 ps | every corner | | met |
+| poly_noise_low, poly_noise_high (project rows) | 0.9 to 1.1 of 4kTR | schematic | 1.00 | every corner | | met |
+| rejection, model_agreement, rejection and IIP3 stretch | | | | | | not built yet (model) |
+| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | | | | | | not built yet (control logic) |
 
-The rows that the specification sets on extracted transistors (conversion gain, input match, phase error) are
-met on the schematic only, and stay open on signoff/pending until the drawn slice stands in all fifteen
-positions. The verdict of that run is SIGNOFF OPEN: every failing item is on signoff/pending.
+The drawn slice (signoff/slice.toml) has no error in the PDK's KLayout deck or in Magic's full rules, and
+matches its schematic in netgen (40 devices and 21 ports). Its extraction carries 400 fF of wiring
+capacitance. Its slice_gm row is met, but is held open there (a `tool:` row on signoff/pending) because its
+bench carries schematic loads, so the same row in signoff/musaro.toml stands in. The verdict of both
+configurations is SIGNOFF OPEN: every failing item is on signoff/pending. The planted faults (a decimal slip
+on the TIA common-mode compensation capacitor, and a missing via on a CMFB gate in the layout script) are
+caught by tia_cm_stability and by LVS.
 
-Two whole CI runs with the same figures took 1,381 s and 1,175 s (23 and 20 minutes) on the machine's
-8 cores. The longest single bench run, phase at tt with 270 ns of transient, took 660 s and 565 s of one
-core. The plan budgets about 225 CPU-minutes, or 30 to 35 minutes on 8 cores.
+The whole CI run took 2,283 s (38 minutes) on the machine's 8 cores, with 248 CPU-minutes. The longest
+single bench run, phase at tt with 270 ns of transient on the extracted slices, took 885 s of one core. The
+extracted slice is simulated finger by finger (151 devices in place of 40), which made the receiver benches
+about 1.9 times slower than on the schematic, not the 1.3 times that was budgeted. The run is 8 minutes over
+the 30 minutes that CI aims at, before the model and logic benches are added.
 
 ## Setting up and running
 
@@ -100,6 +117,28 @@ The duty cycle of clk2x sets the widths of the four LO phases, because the divid
 49% the I and Q gains differ by 0.26 dB and the image is 36.4 dB down (lo_phases bench, tt, schematic, in
 the CI run named under Results).
 
+## Slice layout
+
+The unit slice is drawn by layout/slice.tcl from the PDK's device generators in Magic. It is 82.6 um wide and
+17.4 um tall (1462 um2), so the column of fifteen is 261 um long. The LNTA sits at the left, with its two
+inverters interdigitated between dummies and its two feedback resistors side by side. The mixer switches sit
+in the middle under the four LO lines, which are separated by vss shields, and the phase-select switches at
+the right under the four baseband lines. Every vertical line runs on metal3 through the full height with its
+pin at the same x on both edges, so slices abut in a column.
+
+| Line | x (um) | Line | x (um) |
+|---|---|---|---|
+| vdd | 11.35 | lo0, lo1, lo2, lo3 | 36.6, 39.2, 41.8, 44.4 |
+| vcm | 19.05 | vss shields | 35.3 to 45.7, every 2.6 |
+| vss | 21.0 | i_p, q_p, i_n, q_n | 54.3, 61.8, 69.3, 76.8 |
+| rx_p, rx_n | 25.0, 28.4 | | |
+
+The select pins sel0 to sel3 face the right edge, where the sixteen select lines of the column run. fb_p,
+fb_n, cm_out and cm_ctl come out on the left edge on metal2, where the column ties fb_p and fb_n to the rx
+lines and each slice's cm_out to its own cm_ctl. The stability bench breaks these ties.
+
+![Slice layout](doc/slice_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -111,4 +150,4 @@ the CI run named under Results).
 | musaro/ | measurement code and the benches' post scripts |
 | tests/ | pytest tests, self-written cases in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the receiver, and the drawn slice), the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the picture of the slice layout |
