@@ -20,11 +20,17 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-layout: build/gds/slice.gds
+layout: build/gds/slice.gds build/pex/slice.spice
 
 build/gds/slice.gds: layout/slice.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null
+
+# the simulated extraction, with each device's fingers merged
+build/pex/slice.spice: build/gds/slice.gds layout/extract.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
+	@grep -q '^\.subckt slice ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # committed picture of the drawn slice
 picture: doc/slice_layout.png

@@ -412,6 +412,12 @@ pin vcm metal3 [expr {$xvcm - 0.3}] 0 [expr {$xvcm + 0.3}] $height 19
 pin vdd metal3 [expr {$xvdd - 0.4}] 0 [expr {$xvdd + 0.4}] $height 20
 pin vss metal3 [expr {$xvss - 0.4}] 0 [expr {$xvss + 0.4}] $height 21
 
+# lnta outputs named for the start-up bench's probes
+box values 30.0um 3.3um 30.2um 3.5um
+label lnta_p c metal2
+box values 30.0um 4.7um 30.2um 4.9um
+label lnta_n c metal2
+
 # abutment box
 property FIXED_BBOX "0 0 [expr {round($width * 200)}] [expr {round($height * 200)}]"
 
