@@ -514,7 +514,9 @@ The receiver benches were run on the schematic slice (``signoff sim signoff/musa
 --samples 0`` at each corner, commit 5287286) and on the extracted slice in all fifteen positions (the CI
 run of the same commit that the README reports). Both use the same estimated wire loads outside the
 column, so the difference is what the drawn slice adds: its wiring capacitance (400 fF a slice) and its
-devices finger by finger.
+devices as drawn, finger by finger. That run used signoff's own extraction, before the merged extraction of
+the next entry, which reproduces its figures (conversion at tt: 18.267 dB and 47.79 dB of sideband, against
+18.267 and 47.74).
 
 .. list-table::
    :header-rows: 1
@@ -581,6 +583,25 @@ input line now carries 15 times 33.5 fF of drawn select-switch and line capacita
 tt, which was not broken down further. Start-up moved by 5 to 6 ns either way because it ends on a slow
 common-mode tail (see the start-up entry). No figure moved by more than 1 degree.
 
+CI time with the extracted slice
+-------------------------------
+
+The first whole CI run with the extracted slice in all fifteen positions took 38 minutes and 248
+CPU-minutes on 8 cores (commit 5287286), against the 30 minutes that CI aims at and the 1.3 times the
+schematic rate that the plan budgeted. signoff's extraction lists every finger as a device of its own
+(151 devices a slice in place of 40), and ngspice spends nearly all of its time evaluating devices, so the
+receiver benches ran about 1.9 times slower than on the schematic (phase at tt: 885 s of one core).
+
+The slice now carries its own extraction, layout/extract.tcl, which runs Magic's extraction on a flat copy
+of the drawn cell with ``ext2spice merge conservative``. Parallel fingers of one device become one device
+with ``m``, which ngspice evaluates once, and the wiring capacitance is the same. signoff takes it through
+the ``extracted`` key of both configurations, and its LVS and pex checks pass on it. The LNTA outputs carry
+labels (lnta_p, lnta_n) in the layout so that the start-up bench can probe them in this netlist. Conversion
+at tt gave 18.267 dB of gain against 18.267 dB with the finger-by-finger netlist, in 129 CPU-seconds
+against 455. The whole CI run then took 13.2 minutes and 81 CPU-minutes (commit 9531534), and phase at tt
+took 286 s. Two CI runs of that commit gave the same figures except at the fast corner, where the sideband
+read 48.45 and 48.55 dB and the gain 18.4946 and 18.4952 dB. The cause of that spread was not traced.
+
 Drawing the slice
 -----------------
 
@@ -600,6 +621,10 @@ These failures were met while drawing layout/slice.tcl. Each was found by the DR
 - At L = 0.15 um the generator puts gate contacts on alternate ends of the fingers without joining them. In
   the select switches the two gate bars meet only through the select connectors at the right edge, so a
   missing via2 there would float half the fingers and only LVS would show it.
+
+A scratch stack of three slices, placed at 17.4 um pitch by a few lines of Magic, has no error in signoff's
+DRC (the KLayout deck and Magic's full rules, ``signoff run --only drc`` on a scratch configuration). This
+stack is not part of CI.
 
 The LNTA pMOS fingers went from 2.625 to 2.25 um with the change to W = 9 um. They are placed 0.1875 um lower
 so that their gate edge stays where the drawn gate straps meet it, and DRC and LVS passed again.

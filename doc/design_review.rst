@@ -85,9 +85,10 @@ First review
      - serious
      - KLU and a 20 ps maximum step in transients, start-up at LO 0.4 GHz, planted circuit faults aimed at
        the stability and function rows only.
-     - One timed CI run in a clean clone, with its wall time in the README. With the extracted slices it
-       took 38 minutes and 248 CPU-minutes on 8 cores, over the 30 minutes aimed at, and stays on
-       signoff/pending.
+     - One timed CI run in a clean clone, with its wall time in the README. With signoff's
+       finger-by-finger extraction of the slice it took 38 minutes and 248 CPU-minutes on 8 cores. The
+       slice's own extraction merges the fingers of each device, and the whole CI then took 13.2 minutes
+       and 81 CPU-minutes (commit 9531534).
 
 Second review
 -------------

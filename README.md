@@ -21,33 +21,34 @@ A static divide-by-two with AND gating makes the four LO phases from a clock at 
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 5287286 on
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 9531534 on
 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V,
 85 C, low R and C). The receiver benches (conversion, s11, phase, noise, stability, startup) and the slice
-bench simulate the extracted layout of the slice (capacitance only) in all fifteen positions, with the
-LO generator, TIAs, decoders and bias as schematics with estimated wire loads. The block benches (lnta_op,
-tia_loop, lo_phases, lo_alignment) simulate schematics. Worst is the worst corner or mismatch sample, and the
+bench simulate the extracted layout of the slice (capacitance only, layout/extract.tcl) in all fifteen
+positions, with the LO generator, TIAs, decoders and bias as schematics with estimated wire loads. The block
+benches (lnta_op, tia_loop, lo_phases, lo_alignment) simulate schematics. Worst is the worst corner or mismatch sample, and the
 range spans all runs of the row. A row with `at` also runs at the supply and temperature ends it names.
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function (sideband of I + jQ) | at least 20 dB | extracted slices | 40.1 dB | slow | 40.1 to 48.4 dB | met |
-| function_typical | at least 20 dB | extracted slices | 47.7 dB | tt | | met |
+| function (sideband of I + jQ) | at least 20 dB | extracted slices | 40.2 dB | slow | 40.2 to 48.6 dB | met |
+| function_typical | at least 20 dB | extracted slices | 47.8 dB | tt | | met |
 | conversion_gain | at least 10 dB | extracted slices | 14.2 dB | slow | 14.2 to 18.5 dB | met |
 | input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -14.7 dB | fast | -17.7 to -14.7 dB | met |
 | bandwidth | at least 50 MHz | extracted slices | 75.4 MHz | slow | 75.4 to 119.1 MHz | met |
-| phase_error | at most 3 deg | extracted slices | 0.89 deg | fast | 0.41 to 0.89 deg | met |
-| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.93 deg | tt | 0.71 to 0.93 deg | met |
+| phase_error | at most 3 deg | extracted slices | 0.89 deg | fast | 0.42 to 0.89 deg | met |
+| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.88 deg | tt | 0.68 to 0.88 deg | met |
 | noise_figure (DSB estimate from .noise) | at most 12 dB | extracted slices | 10.5 dB | tt | | met |
 | power | at most 60 mW | extracted slices | 48.9 mW | tt | | met |
 | tia_stability | at least 45 deg | extracted slices | 88.0 deg | slow | 88.0 to 95.2 deg | met |
-| tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.3 deg | tt | 92.3 to 92.5 deg | met |
+| tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.0 deg | tt | 92.0 to 92.1 deg | met |
 | tia_cm_stability | at least 45 deg | extracted slices | 58.7 deg | tt | 58.7 to 70.1 deg | met |
-| lnta_stability | at least 45 deg | extracted slices | 135.9 deg | slow | 135.9 to 139.1 deg | met |
+| lnta_stability | at least 45 deg | extracted slices | 136.0 deg | slow | 136.0 to 139.1 deg | met |
 | lnta_cm_stability | at least 45 deg | extracted slices | 97.8 deg | fast | 97.8 to 100.8 deg | met |
 | startup | at most 150 ns | extracted slices | 100.8 ns | fast | 74.9 to 100.8 ns | met |
-| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 84.5 ns | tt | 83.5 to 84.5 ns | met |
+| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 85.6 ns | tt | 84.3 to 85.6 ns | met |
 | startup_hot_slow (project row) | at most 150 ns | extracted slices | 93.9 ns | slow, 85 C | | met |
+| tia_cm_stability_range (project row, both supply ends) | at least 45 deg | extracted slices | 46.1 deg | slow, 1.89 V | 46.1 to 75.1 deg | met |
 | lnta_cm_loop_gain (project row, both supply ends) | at least 0 dB | extracted slices | 5.6 dB | fast, 1.71 V | 5.6 to 20.3 dB | met |
 | slice_gm (project row, slice bench) | at least 0.31 mS | extracted slice | 0.423 mS | slow | 0.423 to 0.858 mS | met |
 | lo_alignment (project row) | 0 misaligned starts | schematic | 0 | every corner | | met |
@@ -73,11 +74,12 @@ configurations is SIGNOFF OPEN: every failing item is on signoff/pending. The pl
 on the TIA common-mode compensation capacitor, and a missing via on a CMFB gate in the layout script) are
 caught by tia_cm_stability and by LVS.
 
-The whole CI run took 2,283 s (38 minutes) on the machine's 8 cores, with 248 CPU-minutes. The longest
-single bench run, phase at tt with 270 ns of transient on the extracted slices, took 885 s of one core. The
-extracted slice is simulated finger by finger (151 devices in place of 40), which made the receiver benches
-about 1.9 times slower than on the schematic, not the 1.3 times that was budgeted. The run is 8 minutes over
-the 30 minutes that CI aims at, before the model and logic benches are added.
+The whole CI run took 789 s (13.2 minutes) on the machine's 8 cores, with 81 CPU-minutes. The longest
+single bench run, phase at tt with 270 ns of transient on the extracted slices, took 286 s of one core. The
+first CI run with the extracted slice took 38 minutes, because signoff's own extraction lists every finger
+as a device (151 in place of 40). The slice now carries its own extraction with the fingers of each device
+merged, which gives the same figures at about a third of the cost (design notes, CI time with the extracted
+slice).
 
 ## Setting up and running
 
