@@ -600,7 +600,9 @@ labels (lnta_p, lnta_n) in the layout so that the start-up bench can probe them 
 at tt gave 18.267 dB of gain against 18.267 dB with the finger-by-finger netlist, in 129 CPU-seconds
 against 455. The whole CI run then took 13.2 minutes and 81 CPU-minutes (commit 9531534), and phase at tt
 took 286 s. Two CI runs of that commit gave the same figures except at the fast corner, where the sideband
-read 48.45 and 48.55 dB and the gain 18.4946 and 18.4952 dB. The cause of that spread was not traced.
+read 48.45 and 48.55 dB and the gain 18.4946 and 18.4952 dB. Two extractions of identical geometry list
+the same capacitors in a different order, which changes ngspice's node order and is the likely cause. It was
+not traced further.
 
 Drawing the slice
 -----------------

@@ -173,21 +173,18 @@ foreach x $xinv r $role {
     foreach dx {-0.64 0.64} { via1 [expr {$x + $dx}] 9.6 }
     rect metal1 [expr {$x - 0.43}] [expr {$yn + 1.63}] [expr {$x + 0.43}] [expr {$yn + 1.86}]
     rect metal1 [expr {$x - 0.475}] [expr {$yp - 1.57}] [expr {$x + 0.475}] [expr {$yp - 1.34}]
+    # a: drains on the out_p tracks, gate on in_p; b: out_n and in_n
     if {$r eq "a"} {
-        via1 $x 3.4
-        via1 $x 8.75
-        rect metal1 [expr {$x - 0.43}] [expr {$yn + 1.63}] [expr {$x - 0.17}] 6.43
-        via1 [expr {$x - 0.3}] 6.2
-        rect metal1 [expr {$x + 0.19}] 6.03 [expr {$x + 0.45}] [expr {$yp - 1.34}]
-        via1 [expr {$x + 0.32}] 6.2
+        lassign {3.4 8.75 6.2} ydrain_n ydrain_p ygate
     } else {
-        via1 $x 4.8
-        via1 $x 7.95
-        rect metal1 [expr {$x - 0.43}] [expr {$yn + 1.63}] [expr {$x - 0.17}] 7.13
-        via1 [expr {$x - 0.3}] 6.9
-        rect metal1 [expr {$x + 0.19}] 6.73 [expr {$x + 0.45}] [expr {$yp - 1.34}]
-        via1 [expr {$x + 0.32}] 6.9
+        lassign {4.8 7.95 6.9} ydrain_n ydrain_p ygate
     }
+    via1 $x $ydrain_n
+    via1 $x $ydrain_p
+    rect metal1 [expr {$x - 0.43}] [expr {$yn + 1.63}] [expr {$x - 0.17}] [expr {$ygate + 0.23}]
+    via1 [expr {$x - 0.3}] $ygate
+    rect metal1 [expr {$x + 0.19}] [expr {$ygate - 0.17}] [expr {$x + 0.45}] [expr {$yp - 1.34}]
+    via1 [expr {$x + 0.32}] $ygate
 }
 
 # inverter tracks; out_p and out_n also reach the resistors, trim and cmfb gates
