@@ -583,6 +583,17 @@ input line now carries 15 times 33.5 fF of drawn select-switch and line capacita
 tt, which was not broken down further. Start-up moved by 5 to 6 ns either way because it ends on a slow
 common-mode tail (see the start-up entry). No figure moved by more than 1 degree.
 
+Noise terms of the extracted slice
+----------------------------------
+
+The first CI run with the extracted slice gave no noise figure. The noise post script failed with
+"onoise.m.xdut.xs1.x0.msky130_fd_pr__nfet_01v8_lvt matches no group" (noise bench, tt, commit 79753ee),
+because it grouped device terms by schematic instance names (xlnta, xmix, xsel), which the extraction
+replaces with numbered devices. The script now reads the slice subcircuit from the run's cells.spice and
+puts each extracted MOS whose gate is an LO phase or a select line in the back end and every other slice
+device in the front end. It still fails on a term that matches no group. The estimate reads 10.54 dB on the
+extracted slices against 10.65 dB on the schematic at tt.
+
 CI time with the extracted slice
 -------------------------------
 
