@@ -102,7 +102,7 @@ cw_out_qp out_qp 0 {0.02p/15}
 cw_out_qn out_qn 0 {0.02p/15}
 
 .options klu
-.save v(rx_p) v(rx_n) v(out_ip) v(out_in) i(vam_ip) i(vam_in) i(vam_qp) i(vam_qn) i(vslice)
+.save v(src_p) v(src_n) v(in_p) v(in_n) v(rx_p) v(rx_n) v(out_ip) v(out_in) i(vam_ip) i(vam_in) i(vam_qp) i(vam_qn) i(vslice)
 
 .control
 set num_threads=1
@@ -114,6 +114,6 @@ let i_in = i(vam_in)
 let i_qp = i(vam_qp)
 let i_qn = i(vam_qn)
 let supply = -i(vslice)
-wrdata slice.dat v(rx_p) v(rx_n) v(out_ip) v(out_in) i_ip i_in i_qp i_qn supply
+wrdata slice.dat v(src_p) v(src_n) v(in_p) v(in_n) v(rx_p) v(rx_n) v(out_ip) v(out_in) i_ip i_in i_qp i_qn supply
 .endc
 .end
