@@ -44,8 +44,25 @@ test:
 typical: netlists layout
 	signoff sim signoff/musaro.toml conversion --corner tt
 
+# in-band two-tone record at tt, outside CI; the summary is written even when a level fails
+.PHONY: two_tone
+TWO_TONE_LEVELS ?= -40,-30
+
+two_tone: netlists layout
+	signoff sim records/two_tone.toml two_tone --corner tt --at level=$(TWO_TONE_LEVELS) -j 2 \
+	  --out build/records/two_tone; status=$$?; \
+	$(PYTHON) -m musaro.posts.two_tone build/records/two_tone && exit $$status
+
 signoff: netlists layout
 	signoff run signoff/musaro.toml
+
+.PHONY: logic flow
+
+logic:
+	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -641,3 +641,89 @@ stack is not part of CI.
 
 The LNTA pMOS fingers went from 2.625 to 2.25 um with the change to W = 9 um. They are placed 0.1875 um lower
 so that their gate edge stays where the drawn gate straps meet it, and DRC and LVS passed again.
+
+Model input network
+-------------------
+
+The first model runs read the input coupling capacitor as 14.8 ohm a side at 620 MHz, which is 17 pF and
+half the drawn 34 pF. The slice bench's differential voltages had been divided by a side's current, so the
+capacitor's impedance came out twice too large and the slice's input admittance half too small. Their
+product, and so the gain, was right, but the input impedance seen from the source and with it the model's
+IIP3 were wrong. The model bench now divides a side's voltage (half the differential) by a side's current,
+and the receiver's input reads 50 ohm a side, as the s11 bench shows (model bench at slow, extracted slice,
+before commit e8f8e62).
+
+Cubic terms of the model
+------------------------
+
+A fifth-order fit over the TIA's whole sweep of 300 uA read its a3/a1 as 2.97e5 per A^2, about 10% below
+the 3.27e5 per A^2 that fits of third to seventh order agree on over the inner quarter of the sweep (tia run
+of the model bench at slow). The sweeps were halved to 150 uA for the TIA and 100 mV for the LNTA, where
+the fifth-order fit is within 1% of the small-signal value. At every corner the LNTA compresses (a3/a1 near
+-1 per V^2) and the TIA expands at DC, so the two terms partly cancel and the model's IIP3 depends on their
+balance. The model takes both from DC sweeps, where the TIA's loop gain is higher than at 20 MHz. The
+two-tone record on transistors (``make two_tone``) is kept beside it in the datasheet for that reason.
+
+Mismatch seed of the spread run
+-------------------------------
+
+The spread run first set its own ``.option seed`` after the corner's header. Two runs with seeds 11 and 12
+gave identical slices (3.8% and 0.85 degrees at slow), while a header with another seed changed them: the
+header's seed is the one that ngspice uses. The deck no longer sets a seed, and the spread comes from the
+header's fixed seed of the corner. Note that the spread differs between corners for that reason and because
+the overdrive differs (4.5% at slow, 1.5% at tt, 0.85% at fast, model bench of each corner before commit
+e8f8e62).
+
+Choosing the model's planted fault
+----------------------------------
+
+A decoder whose codes 1 and 3 select each other's rotations does not move the rejection (27.5 dB against
+27.6 dB, model at slow with the select map swapped by hand). The arctangent estimate is then mirrored, and
+so are the codes that the calibration applies, and the two mirrors cancel. Crossing the outputs of codes 0
+and 1 breaks the match between codes and weights, and the 5th percentile falls to 0.13 dB. The planted
+fault tests/faults/decoder_select_crossed.patch is that slip. It leaves code 0 converting, so the model's
+gain agreement still holds (0.061 dB at tt) while the rejection reads 0.15 dB (model bench at tt on a
+patched copy, extracted slice).
+
+The R2-1 test and the attenuator step
+-------------------------------------
+
+The first form of the test that a model must read better with the relative phase held at zero did not
+separate the two cases (27.0 against 26.8 dB over 40 draws). With the relative level drawn over one 1 dB
+step, both were limited by the attenuator's magnitude error of up to 0.5 dB, and the image was 40 dB down.
+The test now uses phases of 23.5% and 26.5%, which put the image 26.5 dB down. The images of the two paths
+cancel only when the interferer reaches both in phase, so holding the phase at zero now reads 7 dB better.
+
+Control logic
+-------------
+
+- The first per-corner slack script called ``sta::worst_slack_corner``, which OpenROAD 26Q2 does not have
+  because its timer calls corners scenes. flow/corner_slack.tcl now finds each corner with
+  ``sta::find_scene`` and reads ``sta::worst_slack_scene``. It fails on an infinite slack, which means that
+  the corner has no timed path.
+- With a hold margin of 0.1 ns in the flow, the routed block ended at 0.097 ns of hold slack at the fast
+  corner, because the flow repairs hold on estimated parasitics. The margin is 0.2 ns, which leaves 0.20 ns
+  after routing at the cost of about 44 more buffers (``signoff sim signoff/musaro.toml flow``).
+- The first testbench passed a bit count that wraps at 16 without saturating, which accepts a 25-bit frame,
+  and outputs that follow the shadow register while update is high instead of on its rising edge. A 25-bit
+  frame and a frame sent with update held high were added, and both slips are now caught.
+- When reset is released in the middle of a frame, the synchronisers restart from their reset values, so
+  the bit count starts again and the cut frame is discarded unless exactly nine more bits follow. If sclk is
+  high at release, the logic sees a rising edge. The testbench therefore releases reset only while sclk is
+  low, at least twelve clk periods before the next sclk rise.
+
+Two-tone record
+---------------
+
+- With a 200 ns window the -40 dBm run failed: the third-order product at 12.5 MHz read -106.0 dBm against
+  a fit floor of -105.1 dBm. Over 200 ns the least-squares fit could not keep the second-order products at
+  35 to 45 MHz apart from the third-order frequencies. Every product falls on a 2.5 MHz grid, so the window
+  is now 400 ns (one period of that grid), and the floor dropped to -136 dBm at twice the CPU time
+  (``make two_tone``, tt, extracted slice).
+- At -50 dBm the Q product (-143 dBm) fell under the floor (-141 dBm), and I and Q disagreed by 11 dB, so the
+  numerical floor sets the lowest usable level. The record runs at -40 and -30 dBm.
+- The upper product (2f2 - f1, 27.5 MHz) rises about 22 dB for 10 dB of input, against 28.5 dB for the lower
+  one. A partly cancelled third-order term with higher orders showing, or memory in the baseband path, would
+  explain it. The cause was not traced. The record prints the lower of the two IIP3 figures.
+- A run with ``reltol=1e-4`` at -40 dBm raised the floor to -112 dBm and took 938 CPU-s. It neither confirms
+  nor refutes the figures at the default tolerance, which I and Q confirm to 0.3 dB.

@@ -42,7 +42,9 @@ First review
      - serious
      - The calibration picks the longest code near the estimated angle, re-steps the attenuator for its
        magnitude and searches neighbouring codes with one attenuator step either way.
-     - Not built yet (model and calibration); listed on signoff/pending.
+     - tests/test_model.py: an interferer needing 45 degrees reaches at least 20 dB with the attenuator at
+       0 dB or more, a sweep of its phase in 15 degree steps with ideal slices stays above 20 dB, and
+       quantisation alone leaves a 5th percentile of at least 23 dB (27.4 dB). The model bench at every corner.
    * - DR-4
      - At the slow corner with \|w\| = 1 the slices' currents cancel in the TIA, each LNTA loses the TIA
        impedance from its load, and the input resistance rises towards 80 to 100 ohm.
@@ -108,14 +110,17 @@ Second review
      - serious
      - Each of the 100 draws also draws the interferer's relative phase uniformly over 360 degrees and its
        level over at least one attenuator step, and image power counts in the residual.
-     - Not built yet (model); the rule is on signoff/pending.
+     - tests/test_model.py runs the same 40 draws with the relative phase drawn and held at zero, with an
+       image 26 dB down. Held at zero reads 7 dB better (27.0 against 20.0 dB), so a model that forgets
+       the phase is caught. The model bench draws phase and level in each of its 100 draws.
    * - R2-2
      - Near 45 degrees the longest code is 3 dB short of a quadrant weight, so the calibration would need
        negative attenuation, which real hardware does not have.
      - serious
      - The modelled attenuator has 0 dB as its minimum, and at least 4 dB of level is reserved in the
        cancellation path.
-     - Not built yet (model); the rule is on signoff/pending.
+     - musaro/calibration.py never sets the cancellation attenuator below 0 dB and keeps the main path at
+       4 dB. The 45 degree test in tests/test_model.py checks both.
    * - R2-3
      - A start-up row measured against each common mode's own final value passes when vcm is still
        creeping (a 5 us divider) or a CMFB latches in a dead state.
@@ -130,14 +135,14 @@ Second review
      - moderate
      - clk2x has a stated duty-cycle range of 49 to 51%. The lo_phases bench runs at 49% and prints the I/Q
        gain error and image that result, and the model is to take its I/Q imbalance from that end.
-     - The lo_phases bench; the model part is on signoff/pending.
+     - The lo_phases bench. The model bench takes its I/Q imbalance from the phase windows at 49% and
+       prints ``image_db`` (-33.7 dB at tt).
 
 Review of the drawn slice
 -------------------------
 
-The plan for the drawn slice was reviewed again before layout. The two cases that bear on the layout are
-listed here. The other two (R3-1, the shared lo_reset of several copies, and R3-3, the model's gain from a
-commutated block run) belong to the model and the datasheet and are on signoff/pending until those land.
+The plan for the drawn slice was reviewed again before layout, with two cases on the model and the
+datasheet that the layout brought up.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +153,19 @@ commutated block run) belong to the model and the datasheet and are on signoff/p
      - Severity
      - Fix
      - Covered by
+   * - R3-1
+     - Two copies whose lo_reset comes from their own 50 MHz control logic release it anywhere in the clk2x
+       period. With 20 ps of skew between copies a clk2x edge falls between the two releases 2.4% of the
+       time (12% at 100 ps), and an asynchronous update can resolve one clk apart. One divider then
+       starts a period late, its LO is 180 degrees off, and a stored cancellation weight adds the
+       interferer (+6 dB).
+     - serious
+     - Copies that must share an LO phase take lo_reset from one clk2x-synchronous source common to all of
+       them, with less skew than the clk2x period less the retiming window, and hold the frame's lo_reset
+       bit at 0. The control logic's own lo_reset serves a single copy or a first start, and any other
+       reset calls for a new calibration.
+     - The lo_alignment bench at every corner and at the supply and temperature ends (release outside the
+       window, 20 ps of skew, no misaligned start). The port table of the datasheet.
    * - R3-2
      - A drawn cell with the loop-break pins of the open slice meets a closed schematic of fewer ports, so
        LVS fails. With the loops closed inside the cell instead, the receiver keeps instantiating the
@@ -167,3 +185,13 @@ commutated block run) belong to the model and the datasheet and are on signoff/p
        exactly fifteen times the TIA's at the same bias.
      - The slice bench's row slice_gm at every corner. A check of the scaling on the TIA alone gave
        28.17 and 422.54 ohm at 20 MHz (ratio 15.000, tt, schematic).
+   * - R3-3
+     - A model gain built from frozen-switch and .op block runs alone misses the switch conduction time
+       with 60 ps edges (a switch conducts only above vcm plus its threshold), and reads 0.5 to 0.7 dB
+       high before the on-resistance during the edges is counted, so model_agreement fails.
+     - serious
+     - The model takes each slice's conversion transconductance from the slice bench, commutated by the LO
+       generator at 50% clk2x with the full gate load and fifteen times the TIA input impedance. Only the
+       I/Q imbalance comes from the phases at 49%.
+     - The model bench's gain_error_db at every corner (0.04 to 0.06 dB, model against the 80 ns
+       transistor run with the extracted slices).
