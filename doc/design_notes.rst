@@ -645,13 +645,13 @@ so that their gate edge stays where the drawn gate straps meet it, and DRC and L
 Model input network
 -------------------
 
-The first model runs read the input coupling capacitor as 14.8 ohm a side at 620 MHz, which is 17 pF and
-half the drawn 34 pF. The slice bench's differential voltages had been divided by a side's current, so the
-capacitor's impedance came out twice too large and the slice's input admittance half too small. Their
-product, and so the gain, was right, but the input impedance seen from the source and with it the model's
-IIP3 were wrong. The model bench now divides a side's voltage (half the differential) by a side's current,
-and the receiver's input reads 50 ohm a side, as the s11 bench shows (model bench at slow, extracted slice,
-before commit e8f8e62).
+The first model runs read the input coupling capacitor as 14.8 ohm a side at 620 MHz at the slow corner,
+which is 17 pF and half of its 35 pF there. The slice bench's differential voltages had been divided by a
+side's current, so the capacitor's impedance came out twice too large and the slice's input admittance half
+too small. Their product, and so the gain, was right, but the input impedance seen from the source and with
+it the model's IIP3 were wrong. The model bench now divides a side's voltage (half the differential) by a
+side's current, and the receiver's input reads 50 ohm a side, as the s11 bench shows (model bench at slow,
+extracted slice, before commit e8f8e62).
 
 Cubic terms of the model
 ------------------------

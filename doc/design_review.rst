@@ -136,7 +136,7 @@ Second review
      - clk2x has a stated duty-cycle range of 49 to 51%. The lo_phases bench runs at 49% and prints the I/Q
        gain error and image that result, and the model is to take its I/Q imbalance from that end.
      - The lo_phases bench. The model bench takes its I/Q imbalance from the phase windows at 49% and
-       prints ``image_db`` (-33.7 dB at tt).
+       prints ``image_db`` (-33.7 dB at tt, CI run of commit 1b19e46).
 
 Review of the drawn slice
 -------------------------
@@ -193,5 +193,5 @@ datasheet that the layout brought up.
      - The model takes each slice's conversion transconductance from the slice bench, commutated by the LO
        generator at 50% clk2x with the full gate load and fifteen times the TIA input impedance. Only the
        I/Q imbalance comes from the phases at 49%.
-     - The model bench's gain_error_db at every corner (0.04 to 0.06 dB, model against the 80 ns
-       transistor run with the extracted slices).
+     - The model bench's gain_error_db at every corner (0.041 to 0.063 dB, model against the 80 ns
+       transistor run with the extracted slices, CI run of commit 1b19e46).

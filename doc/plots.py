@@ -117,12 +117,19 @@ def read_draws(path):
     return values
 
 
+def corner_figures(run, bench):
+    """The figures that a bench printed at every corner, with the log each came from."""
+    result = {}
+    for corner in CORNERS:
+        path = bench_log(run / "spec" / bench / corner)
+        result[corner] = (read_figures(path), path)
+    return result
+
+
 def conversion_curves(run):
     """Gain against baseband frequency and the -3 dB point at every corner."""
     curves = {}
-    for corner in CORNERS:
-        path = bench_log(run / "spec" / "conversion" / corner)
-        figures = read_figures(path)
+    for corner, (figures, path) in corner_figures(run, "conversion").items():
         gains = [need(figures, f"gain_{offset / 1e6:.0f}mhz_db", path)
                  for offset in conversion.OFFSETS_HZ]
         curves[corner] = (conversion.OFFSETS_HZ / 1e6, np.array(gains),
@@ -133,9 +140,7 @@ def conversion_curves(run):
 def s11_curves(run):
     """S11 against LO frequency at code 0 and at |w| = 1 for every corner."""
     curves = {}
-    for corner in CORNERS:
-        path = bench_log(run / "spec" / "s11" / corner)
-        figures = read_figures(path)
+    for corner, (figures, path) in corner_figures(run, "s11").items():
         curves[corner] = {
             state: np.array([need(figures, f"s11_{lo / 1e6:.0f}mhz_{state}_db", path)
                              for lo in s11.LO_HZ])

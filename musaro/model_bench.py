@@ -228,25 +228,22 @@ def simulate(corner):
     gain = transistor_gain_db(blocks.run_deck("benches/model/gain.sp", corner, "gain", ["gain.dat"]))
 
     parameters = model.Parameters(
-        gconv=commutated["gconv"],
-        slice_admittance=commutated["slice_admittance"],
-        couple_ohm=commutated["couple_ohm"],
+        **commutated,
+        **spread,
         gm=lnta["gm"],
         zout_ohm=lnta["zout_ohm"],
+        lnta_cubic=lnta["cubic"],
         tia_freq_hz=tia["freq_hz"],
         tia_zt_ohm=tia["zt_ohm"],
         tia_zin_ohm=tia["zin_ohm"],
+        tia_cubic=tia["cubic"],
         windows_50=window_50,
         windows_49=window_49,
         mixer_map=switches["mixer_map"],
         select_map=switches["select_map"],
-        sigma_gain=spread["sigma_gain"],
-        sigma_phase_deg=spread["sigma_phase_deg"],
-        lnta_cubic=lnta["cubic"],
-        tia_cubic=tia["cubic"],
         nf_dsb_db=nf,
-        extra={"ron_mixer_ohm": switches["ron_mixer_ohm"], "ron_select_ohm": switches["ron_select_ohm"],
-               "lnta_load_ohm": lnta_load, "column_load_ohm": column_load},
+        extra={name: switches[name] for name in ("ron_mixer_ohm", "ron_select_ohm")}
+        | {"lnta_load_ohm": lnta_load, "column_load_ohm": column_load},
     )
     parameters.check()
     return parameters, gain

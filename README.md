@@ -21,13 +21,16 @@ A static divide-by-two with AND gating makes the four LO phases from a clock at 
 
 ## Results
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 9531534 on
-2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high R and C) and fast (ff, 1.89 V,
-85 C, low R and C). The receiver benches (conversion, s11, phase, noise, stability, startup) and the slice
-bench simulate the extracted layout of the slice (capacitance only, layout/extract.tcl) in all fifteen
-positions, with the LO generator, TIAs, decoders and bias as schematics with estimated wire loads. The block
-benches (lnta_op, tia_loop, lo_phases, lo_alignment) simulate schematics. Worst is the worst corner or mismatch sample, and the
-range spans all runs of the row. A row with `at` also runs at the supply and temperature ends it names.
+The datasheet, doc/datasheet.rst, describes the receiver and its control logic in full, with the main curves
+and the changes from the reference design. Every figure below comes from the `signoff run` that `.ci/run`
+made on a clean clone of commit 1b19e46 on 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
+-20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The receiver benches (conversion, s11, phase,
+noise, stability, startup) and the slice bench simulate the extracted layout of the slice (capacitance only,
+layout/extract.tcl) in all fifteen positions, with the LO generator, TIAs, decoders and bias as schematics
+with estimated wire loads. The block benches (lnta_op, tia_loop, lo_phases, lo_alignment) simulate
+schematics. The model bench runs the Python model on block simulations of the same corner, and holds its
+gain to an 80 ns transistor run on the extracted slices. Worst is the worst corner or mismatch sample, and
+the range spans all runs of the row. A row with `at` also runs at the supply and temperature ends it names.
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
@@ -63,23 +66,32 @@ range spans all runs of the row. A row with `at` also runs at the supply and tem
 | lo_skew_range (project row) | at most 4.2 ps | schematic | 2.66 ps | slow, 85 C, 1.71 V | 0.81 to 2.66 ps | met |
 | lo_overlap (project row) | 0 ps | schematic | 0 ps | every corner | | met |
 | poly_noise_low, poly_noise_high (project rows) | 0.9 to 1.1 of 4kTR | schematic | 1.00 | every corner | | met |
-| rejection, model_agreement, rejection and IIP3 stretch | | | | | | not built yet (model) |
-| logic_bench, logic_reset, logic_routing, logic_setup, logic_hold | | | | | | not built yet (control logic) |
+| rejection (5th percentile of 100 draws) | at least 20 dB | model | 23.9 dB | fast | 23.9 to 27.6 dB | met |
+| rejection_stretch | at least 25 dB | model | 23.9 dB | fast | 23.9 to 27.6 dB | missed at fast (stretch, gates nothing) |
+| iip3_stretch (in-band) | at least -5 dBm | model | -2.7 dBm | slow | -2.7 to 8.7 dBm | met (stretch) |
+| model_agreement (conversion gain) | at most 0.5 dB | model against extracted slices | 0.063 dB | tt | 0.041 to 0.063 dB | met |
+| logic_bench (testbench failures) | 0 | Icarus, RTL | 0 | | | met |
+| logic_reset (unknown outputs after reset) | 0 | Icarus, RTL | 0 | | | met |
+| logic_routing (routing violations) | 0 | OpenROAD, sky130hd | 0 | | | met |
+| logic_setup (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 13.55 ns | | | met |
+| logic_hold (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 0.20 ns | fast | | met |
 
 The drawn slice (signoff/slice.toml) has no error in the PDK's KLayout deck or in Magic's full rules, and
 matches its schematic in netgen (40 devices and 21 ports). Its extraction carries 400 fF of wiring
 capacitance. Its slice_gm row is met, but is held open there (a `tool:` row on signoff/pending) because its
 bench carries schematic loads, so the same row in signoff/musaro.toml stands in. The verdict of both
-configurations is SIGNOFF OPEN: every failing item is on signoff/pending. The planted faults (a decimal slip
-on the TIA common-mode compensation capacitor, and a missing via on a CMFB gate in the layout script) are
-caught by tia_cm_stability and by LVS.
+configurations is SIGNOFF OPEN: every failing item is on signoff/pending. The rejection stretch row is
+missed at the fast corner, where the phase widths at 49% clk2x leave the image 31.4 dB down. It is printed
+and gates nothing. The four planted faults are caught: a decimal slip on the TIA common-mode compensation
+capacitor by tia_cm_stability, crossed select outputs in the phase decoder by rejection (0.14 to 0.15 dB),
+a missing via on a CMFB gate in the layout script by LVS, and a bit-count compare that accepts long frames
+by logic_bench (3,806 failures).
 
-The whole CI run took 789 s (13.2 minutes) on the machine's 8 cores, with 81 CPU-minutes. The longest
-single bench run, phase at tt with 270 ns of transient on the extracted slices, took 286 s of one core. The
-first CI run with the extracted slice took 38 minutes, because signoff's own extraction lists every finger
-as a device (151 in place of 40). The slice now carries its own extraction with the fingers of each device
-merged, which gives the same figures at about a third of the cost (design notes, CI time with the extracted
-slice).
+The whole CI run took 28.7 minutes on the machine's 8 cores, with 152 CPU-minutes, under the aim of 30
+minutes. The model bench took 165 to 175 s a corner and the flow 166 s. The benches that were already there
+ran 1.9 to 2.3 times slower than in the CI run of commit 9531534 with the same concurrency (conversion at tt
+265 s against 113 s, phase at tt 533 s against 286 s), which took 13.2 minutes and 81 CPU-minutes. The benches themselves
+did not change, and the cause of the slowdown was not traced.
 
 ## Setting up and running
 
@@ -97,6 +109,12 @@ runs the measurement tests. CI (`.ci/run`) installs the Python packages, builds 
 runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 `make picture` redraws doc/slice_layout.png from the layout with KLayout.
 
+`make logic` runs the control logic's testbench and reset test in Icarus, and `make flow` takes it through
+the OpenROAD flow on sky130hd into build/flow. `make two_tone` runs the in-band two-tone record of the
+datasheet on the transistors at tt (about 15 CPU-minutes), outside CI. `python3 doc/plots.py RUN` redraws
+the datasheet's curves from a signoff run folder such as build/signoff/musaro, and needs matplotlib
+(doc/requirements.txt), which nothing else imports.
+
 `signoff` is the project's sign-off tool and is needed to run the benches at their corners. The last line of
 `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item is on signoff/pending, which lists what is not met or not built yet, with its figure and reason.
@@ -105,9 +123,9 @@ item is on signoff/pending, which lists what is not met or not built yet, with i
 
 | Port | Direction | Description |
 |---|---|---|
-| in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (30.9 pF a side) |
+| in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (31 pF a side at tt) |
 | clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51% |
-| lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins |
+| lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins. Copies that must share an LO phase take it from one clk2x-synchronous source common to all of them, with less skew than the clk2x period less that window, and any other reset calls for a new calibration |
 | phase8_1, phase8_0 ... phase1_1, phase1_0 | input | 2-bit phase code of each slice group (0, 1, 2, 3 for 0, 90, 180, 270 degrees), CMOS levels |
 | out_ip, out_in, out_qp, out_qn | output | baseband I and Q, differential, common mode at vcm (vdd/2), for 1 pF a side |
 | vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
@@ -148,8 +166,11 @@ lines and each slice's cm_out to its own cm_ctl. The stability bench breaks thes
 | xschem/ | leaf cells: lnta, mixer, phase_select, tia, lo_generator, phase_decoder, bias |
 | spice/ | the unit slice and the receiver above the leaf cells |
 | layout/ | the Magic script that draws the slice, and the KLayout script that pictures it |
-| benches/ | ngspice decks, one a bench |
-| musaro/ | measurement code and the benches' post scripts |
+| benches/ | ngspice decks, one a bench, and in benches/model the block runs of the model bench |
+| musaro/ | measurement code, the benches' post scripts, the model, the calibration and the model bench |
+| rtl/, tb/ | the control logic in SystemVerilog and its Icarus testbenches with their script |
+| flow/ | the script and configuration that take the control logic through the OpenROAD flow |
+| records/ | the configuration of the two-tone record, which CI does not run |
 | tests/ | pytest tests, self-written cases in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (the receiver, and the drawn slice), the locked limits and the pending list |
-| doc/ | design review, design notes, the picture of the slice layout |
+| doc/ | datasheet, design review, design notes, the plotting script and the pictures it and `make picture` make |
