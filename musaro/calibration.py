@@ -104,9 +104,7 @@ class Scene:
             rx = self.rx * level
             i_out, q_out = model.path_output(parameters, codes, slices, parameters.windows_49, rx=rx)
             squeeze = model.compression(parameters, abs(rx))
-            upper = (i_out + 1j * q_out) / 2
-            lower = (np.conj(i_out) + 1j * np.conj(q_out)) / 2
-            total += squeeze * np.array([upper, lower])
+            total += squeeze * np.array(model.sideband_pair(i_out, q_out))
         return total
 
     def power(self, main_index, cancel_index, cancel_db, **paths):
@@ -153,16 +151,16 @@ def interferer_rx(parameters):
     return float(emf * abs(rx_over_input * input_over_emf))
 
 
-def scene(parameters, rng, phase=None, level_db=None):
+def scene(parameters, rng, phase=None, rx=None, noise=None):
     """One draw: both paths' slice mismatch, the interferer's relative phase and level."""
     main_slices = model.draw_slices(parameters, rng)
     cancel_slices = model.draw_slices(parameters, rng)
     drawn_phase = rng.uniform(0, 2 * np.pi)
-    drawn_level = rng.uniform(-STEP_DB / 2, STEP_DB / 2)
+    level_db = rng.uniform(-STEP_DB / 2, STEP_DB / 2)
     return Scene(parameters, main_slices, cancel_slices,
-                 drawn_phase if phase is None else phase,
-                 drawn_level if level_db is None else level_db,
-                 interferer_rx(parameters), noise_variance(parameters), rng)
+                 drawn_phase if phase is None else phase, level_db,
+                 interferer_rx(parameters) if rx is None else rx,
+                 noise_variance(parameters) if noise is None else noise, rng)
 
 
 def rejection_db(one, main_search=True):
@@ -177,9 +175,11 @@ def rejection_db(one, main_search=True):
 def draws(parameters, count=DRAWS, seed=SEED, phase=None, main_search=True):
     """Rejection of every draw; phase fixes the interferer's relative phase when given."""
     rng = np.random.default_rng(seed)
+    rx = interferer_rx(parameters)
+    noise = noise_variance(parameters)
     results = []
     for _ in range(count):
-        value, _ = rejection_db(scene(parameters, rng, phase=phase), main_search)
+        value, _ = rejection_db(scene(parameters, rng, phase, rx, noise), main_search)
         results.append(value)
     return np.array(results)
 

@@ -132,13 +132,14 @@ def path_output(parameters, codes, slices=None, windows=None, freq_hz=20e6, rx=1
     return zt * (total[0] - total[2]), zt * (total[1] - total[3])
 
 
-def sidebands(i_out, q_out):
-    """The two sidebands of I + jQ for a tone whose I and Q phasors are given.
+def sideband_pair(i_out, q_out):
+    """The components of I + jQ at plus and minus the tone's offset, from its I and Q phasors."""
+    return (i_out + 1j * q_out) / 2, (np.conj(i_out) + 1j * np.conj(q_out)) / 2
 
-    The wanted one is the larger; the other is the image.
-    """
-    upper = (i_out + 1j * q_out) / 2
-    lower = (np.conj(i_out) + 1j * np.conj(q_out)) / 2
+
+def sidebands(i_out, q_out):
+    """The wanted sideband, the larger of the two, and the image."""
+    upper, lower = sideband_pair(i_out, q_out)
     return (upper, lower) if abs(upper) >= abs(lower) else (lower, upper)
 
 
@@ -171,8 +172,7 @@ def iip3_dbm(parameters):
     Third-order products of the two stages add with their signs; each stage's
     ratio of product to fundamental is 3/4 a3/a1 times its input amplitude squared.
     """
-    _, input_over_emf = input_transfer(parameters)
-    rx_over_input, _ = input_transfer(parameters)
+    rx_over_input, input_over_emf = input_transfer(parameters)
     current_per_rx = SLICES * abs(parameters.gconv)
     cubic = parameters.lnta_cubic + parameters.tia_cubic * current_per_rx ** 2
     if cubic == 0:
