@@ -91,7 +91,10 @@ The whole CI run took 28.7 minutes on the machine's 8 cores, with 152 CPU-minute
 minutes. The model bench took 165 to 175 s a corner and the flow 166 s. The benches that were already there
 ran 1.9 to 2.3 times slower than in the CI run of commit 9531534 with the same concurrency (conversion at tt
 265 s against 113 s, phase at tt 533 s against 286 s), which took 13.2 minutes and 81 CPU-minutes. The benches themselves
-did not change, and the cause of the slowdown was not traced.
+did not change. The CI run of commit 210fa8f, which changed only documents and refactored the model and
+plotting code, took 15.7 minutes and 88 CPU-minutes, with the same figures except at the fast corner in the
+third or fourth digit (function 48.57 against 48.64 dB). That points to the machine's load during the slower
+run, which was not measured.
 
 ## Setting up and running
 
