@@ -26,11 +26,11 @@ def value(data, name):
 
 # switch runs
 
-def connections(folder, pattern, count, drive):
-    """Conductance matrix [output, driven input] from one .op a driven input."""
-    matrix = np.zeros((4, count))
-    for source in range(count):
-        data = blocks.read(folder, pattern.format(source))
+def connections(folder, names, drive):
+    """Conductance matrix [output, driven input] from one .op file a driven input."""
+    matrix = np.zeros((4, len(names)))
+    for source, name in enumerate(names):
+        data = blocks.read(folder, name)
         for output in range(4):
             matrix[output, source] = abs(value(data, drive.format(output))) / DELTA_V
     return matrix
@@ -48,17 +48,16 @@ def switch_results(folder):
     on_mixer = []
     for phase in range(4):
         for rail_index, rail in enumerate("pn"):
-            data = blocks.read(folder, f"mixer_{phase}{rail}.dat")
-            conductance = np.array([abs(value(data, f"i(bmb{out})")) for out in range(4)]) / DELTA_V
+            conductance = connections(folder, [f"mixer_{phase}{rail}.dat"], "i(bmb{})")
             if conductance.max() <= 0:
                 raise BlockError(f"mixer phase {phase} connects the {rail} rail to no output")
             on_mixer.append(conductance.max())
-            mixer[phase, rail_index] = shares(conductance[:, None])[:, 0]
+            mixer[phase, rail_index] = shares(conductance)[:, 0]
 
     select = np.zeros((4, 4, 4))
     on_select = []
     for code in range(4):
-        conductance = connections(folder, f"select_{code}{{}}.dat", 4, "i(bso{})")
+        conductance = connections(folder, [f"select_{code}{source}.dat" for source in range(4)], "i(bso{})")
         if conductance.max() <= 0:
             raise BlockError(f"phase select connects nothing at code {code}")
         on_select.append(conductance.max())
