@@ -11,11 +11,12 @@ module musaro_ctrl (
   output logic [1:0] phase4,
   output logic [1:0] phase2,
   output logic [1:0] phase1,
-  output logic       lo_reset
+  output logic       lo_reset,
+  output logic       cartesian
 );
 
-  localparam int FRAME_BITS = 9;
-  localparam logic [FRAME_BITS-1:0] FRAME_RESET = 9'b1_00_00_00_00;
+  localparam int FRAME_BITS = 10;
+  localparam logic [FRAME_BITS-1:0] FRAME_RESET = 10'b0_1_00_00_00_00;
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -63,7 +64,7 @@ module musaro_ctrl (
       bit_count <= '0;
     end else if (sclk_rise) begin
       frame <= {frame[FRAME_BITS-2:0], sdi_sync[1]};
-      // saturate above nine so that a long frame never wraps to a valid count
+      // saturate above ten so that a long frame never wraps to a valid count
       if (bit_count <= 4'(FRAME_BITS)) bit_count <= bit_count + 4'd1;
     end
 
@@ -79,8 +80,8 @@ module musaro_ctrl (
   // outputs
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
-      {lo_reset, phase8, phase4, phase2, phase1} <= FRAME_RESET;
+      {cartesian, lo_reset, phase8, phase4, phase2, phase1} <= FRAME_RESET;
     else if (update_rise)
-      {lo_reset, phase8, phase4, phase2, phase1} <= shadow;
+      {cartesian, lo_reset, phase8, phase4, phase2, phase1} <= shadow;
 
 endmodule

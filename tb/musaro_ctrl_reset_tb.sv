@@ -9,23 +9,23 @@ module musaro_ctrl_reset_tb;
   logic rst_n;
   logic sclk, sdi, cs_n, update;
   logic [1:0] phase8, phase4, phase2, phase1;
-  logic lo_reset;
+  logic lo_reset, cartesian;
 
   musaro_ctrl dut (.*);
 
   always #(CLK_PERIOD / 2) if (clock_on) clk = !clk;
 
   // count unknown output bits once reset has been applied
-  logic [8:0] outputs;
+  logic [9:0] outputs;
   logic checking = 1'b0;
   int unknown_outputs = 0;
   int checks = 0;
 
-  assign outputs = {lo_reset, phase8, phase4, phase2, phase1};
+  assign outputs = {cartesian, lo_reset, phase8, phase4, phase2, phase1};
 
   task automatic check_outputs();
     checks++;
-    for (int i = 0; i < 9; i++)
+    for (int i = 0; i < 10; i++)
       if ($isunknown(outputs[i])) unknown_outputs++;
   endtask
 
@@ -46,9 +46,9 @@ module musaro_ctrl_reset_tb;
     #(cycles * CLK_PERIOD);
   endtask
 
-  task automatic write_frame(input logic [8:0] frame);
+  task automatic write_frame(input logic [9:0] frame);
     cs_n = 1'b0;
-    for (int i = 8; i >= 0; i--) begin
+    for (int i = 9; i >= 0; i--) begin
       sdi = frame[i];
       #(2.3 * CLK_PERIOD);
       sclk = 1'b1;
@@ -82,7 +82,7 @@ module musaro_ctrl_reset_tb;
     #(10 * CLK_PERIOD);
 
     // reset after a write, with the inputs going unknown
-    write_frame(9'b0_11_01_10_01);
+    write_frame(10'b1_0_11_01_10_01);
     unknown_inputs(3, 1'bx);
     rst_n = 1'b0;
     #1 check_outputs();
@@ -93,7 +93,7 @@ module musaro_ctrl_reset_tb;
     #(10 * CLK_PERIOD);
 
     // asynchronous assertion with clk stopped
-    write_frame(9'b1_10_11_00_01);
+    write_frame(10'b1_1_10_11_00_01);
     #(0.2 * CLK_PERIOD);
     clock_on = 1'b0;
     {sclk, sdi, cs_n, update} = 4'bxxxx;
@@ -106,7 +106,7 @@ module musaro_ctrl_reset_tb;
     rst_n = 1'b1;
     toggle_inputs(20);
     {sclk, sdi, cs_n, update} = 4'b0010;
-    write_frame(9'b0_01_11_10_00);
+    write_frame(10'b1_0_01_11_10_00);
     #(10 * CLK_PERIOD);
 
     $display("checks = %0d", checks);
