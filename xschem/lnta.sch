@@ -15,11 +15,12 @@ C {devices/opin.sym} -900 -200 0 0 {name=p6 lab=out_n}
 C {devices/opin.sym} -900 -180 0 0 {name=p7 lab=cm_out}
 C {devices/ipin.sym} -900 -160 0 0 {name=p8 lab=cm_ctl}
 C {devices/ipin.sym} -900 -140 0 0 {name=p9 lab=vcm}
+C {devices/ipin.sym} -900 -130 0 0 {name=p12 lab=enable}
 C {devices/iopin.sym} -900 -120 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -900 -100 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -200 0 0 {name=MP1 L=0.35 W=9 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -170 0 1 {name=l1 lab=out_p}
-C {devices/lab_pin.sym} -480 -230 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -480 -230 0 1 {name=l2 lab=vdd_switched}
 C {devices/lab_pin.sym} -520 -200 0 0 {name=l3 lab=in_p}
 C {devices/lab_pin.sym} -480 -200 0 1 {name=l4 lab=vdd}
 T {lvt to conduct at vdd/2, sized below the
@@ -35,7 +36,7 @@ pmos, l 0.28 tracks the lvt pmos over
 corners} -560 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=MP2 L=0.35 W=9 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -170 0 1 {name=l9 lab=out_n}
-C {devices/lab_pin.sym} -80 -230 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} -80 -230 0 1 {name=l10 lab=vdd_switched}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l11 lab=in_n}
 C {devices/lab_pin.sym} -80 -200 0 1 {name=l12 lab=vdd}
 T {lvt to conduct at vdd/2, sized below the
@@ -63,27 +64,27 @@ T {rf 1.6 kohm, fifteen in parallel match
 50 ohm} 640 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MT1 L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=out_p}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l24 lab=vdd_switched}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l25 lab=cm_ctl}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l26 lab=vdd}
 T {cm trim, about 70 uA at tt, 5:1 to the
 mirror} 240 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MT2 L=1 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l27 lab=out_n}
-C {devices/lab_pin.sym} 720 -230 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l28 lab=vdd_switched}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l29 lab=cm_ctl}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l30 lab=vdd}
 T {cm trim, about 70 uA at tt, 5:1 to the
 mirror} 640 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -200 0 0 {name=ML1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -170 0 1 {name=l31 lab=sense}
-C {devices/lab_pin.sym} 1120 -230 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 1120 -230 0 1 {name=l32 lab=vdd_switched}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l33 lab=sense}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l34 lab=vdd}
 T {mirror diode, l 1 for gain} 1040 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=ML2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -170 0 1 {name=l35 lab=cm_out}
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l36 lab=vdd_switched}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l37 lab=sense}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l38 lab=vdd}
 T {mirror output, l 1 for gain} 1440 -150 0 0 0.2 0.2 {}
@@ -128,3 +129,23 @@ C {devices/lab_pin.sym} 1900 330 0 1 {name=l59 lab=vdd}
 T {0.15 pF to vdd, with the trim gates it
 sets the cm loop pole and filters lo
 ripple} 1840 350 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MH L=0.15 W=60 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=l70 lab=vdd_switched}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=l71 lab=header_gate}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=l72 lab=vdd}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=l73 lab=vdd}
+T {supply header, about 30 mV at tt; the
+trim makes up the lost current} 240 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MEN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l74 lab=header_gate}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l75 lab=enable}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l77 lab=vss}
+T {static, small} 640 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=MEP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -470 0 1 {name=l78 lab=header_gate}
+C {devices/lab_pin.sym} 1080 -500 0 0 {name=l79 lab=enable}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1120 -500 0 1 {name=l81 lab=vdd}
+T {static, small} 1040 -450 0 0 0.2 0.2 {}
