@@ -8,7 +8,7 @@ xbias vcm vdd 0 bias
 
 * lnta in the receiver: mixer and select switches on, into the tia input
 vlnta vdd_lnta 0 {vdd}
-xlnta rx_p rx_n rx_p rx_n out_p out_n lnta_cm lnta_cm vcm vdd_lnta 0 lnta
+xlnta rx_p rx_n rx_p rx_n out_p out_n lnta_cm lnta_cm vcm vdd_lnta vdd_lnta 0 lnta
 xmix_p out_p vdd mid_p 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -29,7 +29,7 @@ cl_n tia_n 0 1.02p
 * fb is tied to out so that rf carries no current while in_p is stepped
 vdd_held vdd_held 0 {vdd}
 vss_held vss_held 0 0
-xheld in_p in_n held_p held_n held_p held_n held_cm held_cm vcm vdd_held vss_held lnta
+xheld in_p in_n held_p held_n held_p held_n held_cm held_cm vcm vdd_held vdd_held vss_held lnta
 ehold_p held_p 0 vcm 0 1
 ehold_n held_n 0 vcm 0 1
 ein_n in_n 0 vcm 0 1

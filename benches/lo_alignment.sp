@@ -22,8 +22,9 @@ rreset_a reset_a_source lo_reset_a 50
 vreset_b reset_b_source 0 pulse({vdd} 0 {first+skew} {reset_edge} {reset_edge} {running} {trial})
 rreset_b reset_b_source lo_reset_b 50
 
-xlo_a clk2x lo_reset_a lo0_a lo1_a lo2_a lo3_a vdd_lo 0 lo_generator
-xlo_b clk2x lo_reset_b lo0_b lo1_b lo2_b lo3_b vdd_lo 0 lo_generator
+* vector-modulator mode: the cartesian banks idle unloaded
+xlo_a clk2x lo_reset_a 0 lo0_a lo1_a lo2_a lo3_a idle0_a idle1_a idle2_a idle3_a vdd_lo 0 lo_generator
+xlo_b clk2x lo_reset_b 0 lo0_b lo1_b lo2_b lo3_b idle0_b idle1_b idle2_b idle3_b vdd_lo 0 lo_generator
 
 * mixer switch gates, 30 a phase, channel at vdd/2, and wire
 .subckt switch_load gate channel

@@ -17,7 +17,10 @@ rclk clock_source clk2x 50
 vreset reset_source 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 rreset reset_source lo_reset 50
 
-xlo clk2x lo_reset lo0 lo1 lo2 lo3 vdd_lo 0 lo_generator
+* vector-modulator mode: the cartesian bank idles low with its own lines loaded
+vmode mode_source 0 0
+rmode mode_source cartesian 1k
+xlo clk2x lo_reset cartesian lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c vdd_lo 0 lo_generator
 
 * mixer switch gates, 30 a phase, channel at vdd/2, and wire: the run from the generator
 * plus the drawn lo line of fifteen slices, about 6 fF each
@@ -31,6 +34,10 @@ xload0 lo0 channel switch_load
 xload1 lo1 channel switch_load
 xload2 lo2 channel switch_load
 xload3 lo3 channel switch_load
+xload0_c lo0_c channel switch_load
+xload1_c lo1_c channel switch_load
+xload2_c lo2_c channel switch_load
+xload3_c lo3_c channel switch_load
 
 .options klu
 .save v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
@@ -44,6 +51,10 @@ alterparam duty=0.49
 reset
 tran 5p 11.8n 0 20p
 wrdata lo_phases_49.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+alterparam duty=0.51
+reset
+tran 5p 11.8n 0 20p
+wrdata lo_phases_51.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
 .endc
 
 .end

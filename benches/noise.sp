@@ -10,15 +10,25 @@
 .include $ROOT/spice/musaro.spice
 
 * loops closed at the top so that the tia inputs can be probed and driven
-xdut in_p in_n clk2x lo_reset c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
+xdut in_p in_n in2_p in2_n clk2x lo_reset cartesian c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
 + out_ip out_in out_qp out_qn vdd 0
 + rx_p rx_n rx_p rx_n i_p i_n i_p i_n q_p q_n q_p q_n icm icm qcm qcm
 + lcm1 lcm1 lcm2 lcm2 lcm3 lcm3 lcm4 lcm4 lcm5 lcm5
 + lcm6 lcm6 lcm7 lcm7 lcm8 lcm8 lcm9 lcm9 lcm10 lcm10
 + lcm11 lcm11 lcm12 lcm12 lcm13 lcm13 lcm14 lcm14 lcm15 lcm15
++ rx2_p rx2_n rx2_p rx2_n
++ l2cm1 l2cm1 l2cm2 l2cm2 l2cm3 l2cm3 l2cm4 l2cm4 l2cm5 l2cm5
++ l2cm6 l2cm6 l2cm7 l2cm7 l2cm8 l2cm8 l2cm9 l2cm9 l2cm10 l2cm10
++ l2cm11 l2cm11 l2cm12 l2cm12 l2cm13 l2cm13 l2cm14 l2cm14 l2cm15 l2cm15
 + musaro_open
 
 vdd vdd 0 {vdd}
+
+* vector-modulator mode: second input terminated, mode pin low
+rt2_p in2_p 0 50
+rt2_n in2_n 0 50
+vmode mode 0 0
+rmode mode cartesian 1k
 
 * switches frozen: clock low, divider held in reset
 vclk clk 0 0

@@ -1,4 +1,4 @@
-* musaro s11: lo at 0.4, 0.5 and 0.6 GHz, code 0 then |w| = 1
+* musaro s11: tones at 0.40, 0.50 and 0.60 GHz, 20 MHz from the lo, code 0 then |w| = 1
 .include build/netlist/lnta.spice
 .include build/netlist/mixer.spice
 .include build/netlist/phase_select.spice
@@ -14,10 +14,16 @@
 .csparam supply={vdd}
 .csparam amplitude={atone}
 
-xdut in_p in_n clk2x lo_reset c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
+xdut in_p in_n in2_p in2_n clk2x lo_reset cartesian c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
 + out_ip out_in out_qp out_qn vdd 0 musaro
 
 vdd vdd 0 {vdd}
+
+* vector-modulator mode: second input terminated, mode pin low
+rt2_p in2_p 0 50
+rt2_n in2_n 0 50
+vmode mode 0 0
+rmode mode cartesian 1k
 
 * clock, 50 ohm and 60 ps edges; the control block sets its period for each lo
 vclk clk 0 pulse(0 {vdd} 0 60p 60p 357p 833p)
@@ -39,10 +45,11 @@ rc2_0 low c2_0 1k
 rc1_1 half c1_1 1k
 rc1_0 low c1_0 1k
 
-* tone 20 MHz above the lo; the control block sets its frequency
-vsp sp 0 sin(0 {atone} 620e6)
+* tone 20 MHz from the lo, below it at the band's low edge so that the lo stays in its range;
+* the control block sets both
+vsp sp 0 sin(0 {atone} 600e6)
 rsp sp in_p 50
-vsn sn 0 sin(0 {-atone} 620e6)
+vsn sn 0 sin(0 {-atone} 600e6)
 rsn sn in_n 50
 
 * baseband loads
@@ -58,10 +65,13 @@ cl_qn out_qn 0 1p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-foreach flo 400e6 500e6 600e6
+foreach flo 420e6 480e6 580e6
   let tclk = 1 / (2 * $flo)
   let high = tclk / 2 - 60e-12
   let ftone = $flo + 20e6
+  if $flo < 450e6
+    let ftone = $flo - 20e6
+  end
   let negative = -amplitude
   alter @vclk[pulse] = [ 0 $&supply 0 60p 60p $&high $&tclk ]
   alter @vsp[sin] = [ 0 $&amplitude $&ftone ]

@@ -27,9 +27,18 @@ rsn src_n in_n 50
 xcin_p in_p rx_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
 xcin_n in_n rx_n sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
 
+* vector-modulator mode: second input terminated, second lnta and the cartesian bank off
+rt2_p in2_p 0 50
+rt2_n in2_n 0 50
+xcin2_p in2_p rx2_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+xcin2_n in2_n rx2_n sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+vmode mode 0 0
+rmode mode cartesian 1k
+
 * slice with its rf and cmfb loops closed
-xslice rx_p rx_n rx_p rx_n cmfb cmfb lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3
-+ i_p q_p i_n q_n vcm vdd_slice 0 slice
+xslice rx_p rx_n rx_p rx_n cmfb cmfb rx2_p rx2_n rx2_p rx2_n cmfb2 cmfb2
++ lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ i_p q_p i_n q_n cartesian vcm vdd_slice 0 slice
 
 * clock, 50 ohm and 60 ps edges, 50% duty at mid-swing
 vclk clk 0 pulse(0 {vdd} 0 60p 60p {tclk/2-60p} {tclk})
@@ -38,26 +47,27 @@ rclk clk clk2x 50
 * lo_reset through the operating point, released at 1 ns
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 2n 0)
 rrst rst lo_reset 1k
-xlo clk2x lo_reset lo0 lo1 lo2 lo3 vdd 0 lo_generator
+xlo clk2x lo_reset cartesian lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c vdd 0 lo_generator
 
-* mixer gates of the other fourteen slices
-* the schematic run defines mixer twice (inside slice and as a cell), and ngspice 45 then
-* breaks the next subcircuit when a mixer instance carries m, so these are separate instances
+* mixer gates of the other fourteen slices, both banks: kit switches of the mixer's size,
+* two a slice on every line, channel at vcm
 vchannel channel 0 {vdd/2}
-xgates1 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates2 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates3 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates4 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates5 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates6 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates7 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates8 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates9 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates10 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates11 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates12 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates13 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
-xgates14 channel channel lo0 lo1 lo2 lo3 channel channel channel channel 0 mixer
+xgates_lo0 channel lo0 channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo1 channel lo1 channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo2 channel lo2 channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo3 channel lo3 channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo0_c channel lo0_c channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo1_c channel lo1_c channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo2_c channel lo2_c channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
+xgates_lo3_c channel lo3_c channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=28 m=28
 
 * code 0
 vcode code 0 0

@@ -15,7 +15,7 @@ xsel mid vdd out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=6 ad='int((nf+1)
 
 * one slice as the tia sees it
 .subckt source_slice rx_p rx_n bb_p bb_n vcm vdd vss
-xlnta rx_p rx_n rx_p rx_n out_p out_n cm cm vcm vdd vss lnta
+xlnta rx_p rx_n rx_p rx_n out_p out_n cm cm vcm vdd vdd vss lnta
 xpath_p out_p bb_p vdd vss switch_path
 xpath_n out_n bb_n vdd vss switch_path
 .ends source_slice

@@ -18,10 +18,16 @@
 .param atone={sqrt(0.2*pow(10, level/10))}
 .csparam level={level}
 
-xdut in_p in_n clk2x lo_reset c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
+xdut in_p in_n in2_p in2_n clk2x lo_reset cartesian c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
 + out_ip out_in out_qp out_qn vdd 0 musaro
 
 vdd vdd 0 {vdd}
+
+* vector-modulator mode: second input terminated, mode pin low
+rt2_p in2_p 0 50
+rt2_n in2_n 0 50
+vmode mode 0 0
+rmode mode cartesian 1k
 
 * clock, 50 ohm and 60 ps edges
 vclk clk 0 pulse(0 {vdd} 0 60p 60p {tclk/2-60p} {tclk})

@@ -138,12 +138,12 @@ def conversion_curves(run):
 
 
 def s11_curves(run):
-    """S11 against LO frequency at code 0 and at |w| = 1 for every corner."""
+    """S11 against tone frequency at code 0 and at |w| = 1 for every corner."""
     curves = {}
     for corner, (figures, path) in corner_figures(run, "s11").items():
         curves[corner] = {
-            state: np.array([need(figures, f"s11_{lo / 1e6:.0f}mhz_{state}_db", path)
-                             for lo in s11.LO_HZ])
+            state: np.array([need(figures, f"s11_{tone / 1e6:.0f}mhz_{state}_db", path)
+                             for tone in s11.TONES_HZ.values()])
             for state in s11.WINDOWS_S}
     return curves
 
@@ -259,19 +259,19 @@ def plot_rejection(draw_sets, limit, stretch, label, path):
 
 def plot_s11(curves, limit, label, path):
     figure, axes = new_axes()
-    lo_ghz = np.array(s11.LO_HZ) / 1e9
+    tone_ghz = np.array(list(s11.TONES_HZ.values())) / 1e9
     styles = {"code0": ("o-", "code 0"), "w1": ("s--", "|w| = 1")}
     for corner, states in curves.items():
         for state, values in states.items():
             style, name = styles.get(state, ("^:", state))
-            axes.plot(lo_ghz, values, style, color=COLORS[corner], markersize=4,
+            axes.plot(tone_ghz, values, style, color=COLORS[corner], markersize=4,
                       label=f"{corner}, {name}")
     axes.axhline(limit, color="red", linewidth=1, label=f"limit {limit:g} dB")
-    axes.set_xticks(lo_ghz)
-    axes.set_xlabel("LO frequency (GHz)")
+    axes.set_xticks(tone_ghz)
+    axes.set_xlabel("tone frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
     axes.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.02, 1))
-    finish(figure, axes, f"Input match, tone {s11.OFFSET_HZ / 1e6:g} MHz above the LO",
+    finish(figure, axes, "Input match, tone 20 MHz from the LO",
            "extracted slices", label, path)
 
 

@@ -86,7 +86,7 @@ def write_loop(folder, loop, forward, ret, source, gain, differential=False, cop
         write_dat(folder / f"stability_{loop}_{kind}.dat", columns)
 
 
-def write_stability(folder, gains, lo_levels=(VDD, 0, 0, 0)):
+def write_stability(folder, gains, lo_levels=(VDD, 0, 0, 0), cartesian=VDD):
     for side in ("i", "q"):
         write_loop(folder, f"tia_{side}", [f"v({side}_p)", f"v({side}_n)"],
                    [f"v({side}fb_p)", f"v({side}fb_n)"], [f"i(vt{side}_p)", f"i(vt{side}_n)"],
@@ -99,7 +99,14 @@ def write_stability(folder, gains, lo_levels=(VDD, 0, 0, 0)):
     write_loop(folder, "lnta_cm", [f"v(lcm_ctl{k})" for k in slices],
                [f"v(lcm_out{k})" for k in slices], [f"i(vlc{k})" for k in slices],
                gains["lnta_cm"], copies=15)
-    write_dat(folder / "stability_lo.dat", {f"v(xdut.lo{k})": [level] for k, level in enumerate(lo_levels)})
+    if "lnta2" in gains:
+        write_loop(folder, "lnta2", ["v(rx2_p)", "v(rx2_n)"], ["v(l2fb_p)", "v(l2fb_n)"],
+                   ["i(vl2_p)", "i(vl2_n)"], gains["lnta2"], differential=True)
+        write_loop(folder, "lnta2_cm", [f"v(l2cm_ctl{k})" for k in slices],
+                   [f"v(l2cm_out{k})" for k in slices], [f"i(vl2c{k})" for k in slices],
+                   gains["lnta2_cm"], copies=15)
+    write_dat(folder / "stability_lo.dat", {f"v(xdut.lo{k})": [level] for k, level in enumerate(lo_levels)}
+              | {"v(cartesian)": [cartesian]})
 
 
 def true_margin(gain):
@@ -113,6 +120,8 @@ STABLE = {
     "tia_q_cm": two_pole(300, 1e5, 2e8),
     "lnta": two_pole(5, 1e7, 2e9),
     "lnta_cm": two_pole(6, 1e6, 1e8),
+    "lnta2": two_pole(5, 1e7, 2e8),
+    "lnta2_cm": two_pole(6, 1e6, 2e7),
 }
 
 
@@ -125,9 +134,33 @@ def test_stability_margins_from_known_loops(run_folder, capsys):
     assert printed["tia_cm_margin_deg"] == pytest.approx(true_margin(STABLE["tia_i_cm"]), abs=0.01)
     assert printed["lnta_margin_deg"] == pytest.approx(true_margin(STABLE["lnta"]), abs=0.01)
     assert printed["lnta_cm_margin_deg"] == pytest.approx(true_margin(STABLE["lnta_cm"]), abs=0.01)
+    assert printed["lnta2_margin_deg"] == pytest.approx(true_margin(STABLE["lnta2"]), abs=0.01)
+    assert printed["lnta2_cm_margin_deg"] == pytest.approx(true_margin(STABLE["lnta2_cm"]), abs=0.01)
+    assert printed["lnta2_margin_deg"] < printed["lnta_margin_deg"] - 5
+    assert printed["lnta2_cm_margin_deg"] < printed["lnta_cm_margin_deg"] - 5
     assert printed["tia_margin_deg"] < true_margin(STABLE["tia_i"]) - 5
     low_gain = 20 * np.log10(abs(STABLE["lnta_cm"][0]) * 500.0 / 550.0)
     assert printed["lnta_cm_gain_db"] == pytest.approx(low_gain, abs=0.05)
+
+
+def test_stability_second_lnta_left_out_in_vector_modulator_mode(run_folder, capsys):
+    write_stability(run_folder, {name: gain for name, gain in STABLE.items() if "lnta2" not in name}, cartesian=0.0)
+    stability.run()
+    printed = figures(capsys)
+    assert printed["lnta_margin_deg"] == pytest.approx(true_margin(STABLE["lnta"]), abs=0.01)
+    assert not any(name.startswith("lnta2") for name in printed)
+
+
+def test_stability_second_lnta_missing_in_cartesian_mode(run_folder):
+    write_stability(run_folder, {name: gain for name, gain in STABLE.items() if "lnta2" not in name})
+    with pytest.raises(WaveError):
+        stability.run()
+
+
+def test_stability_mode_pin_between_the_rails(run_folder):
+    write_stability(run_folder, STABLE, cartesian=VDD / 2)
+    with pytest.raises(MeasureError, match="cartesian pin"):
+        stability.run()
 
 
 def test_stability_reports_a_common_mode_loop_below_unity(run_folder, capsys):
@@ -227,19 +260,20 @@ def test_conversion_missing_vector(run_folder):
 
 # s11
 
-def s11_records(folder, impedances):
+def s11_records(folder, impedances, second=False):
+    """Records at every lo with the port impedance of each tone, a side, before and after 40 ns."""
+    tones, prefix, node = ((s11.SECOND_TONES_HZ, "s11_in2", "in2") if second else (s11.TONES_HZ, "s11", "in"))
     time = np.arange(0, 80e-9, 10e-12)
-    for lo in s11.LO_HZ:
-        tone = lo + s11.OFFSET_HZ
+    for lo, tone in tones.items():
         drive = 4.47e-3 * np.exp(2j * np.pi * tone * time)
-        code0, w1 = impedances[lo]
+        code0, w1 = impedances[tone]
         z_side = np.where(time < 40e-9, code0, w1) / 2
         # source of 2 x drive differential through 50 ohm a side into z a side
         port = drive * z_side / (z_side + s11.SOURCE_OHM)
         kickback = 2e-3 * np.cos(2 * np.pi * lo * time) + 1e-3 * np.cos(2 * np.pi * 2 * lo * time)
-        write_dat(folder / f"s11_{lo / 1e6:.0f}e6.dat", {
+        write_dat(folder / f"{prefix}_{lo / 1e6:.0f}e6.dat", {
             "time": time, "v(sp)": drive.real, "v(sn)": -drive.real,
-            "v(in_p)": port.real + kickback, "v(in_n)": -port.real + kickback})
+            f"v({node}_p)": port.real + kickback, f"v({node}_n)": -port.real + kickback})
 
 
 def gamma_db(z):
@@ -264,9 +298,29 @@ def test_s11_worst_in_the_other_order(run_folder, capsys):
     assert figures(capsys)["s11_db"] == pytest.approx(gamma_db(150.0), abs=0.05)
 
 
+def test_s11_tone_below_the_lo_at_the_low_band_edge(run_folder, capsys):
+    s11_records(run_folder, {400e6: (70.0, 70.0), 500e6: (100.0, 100.0), 600e6: (100.0, 100.0)})
+    s11.run()
+    printed = figures(capsys)
+    assert s11.TONES_HZ[420e6] == 400e6
+    assert printed["s11_400mhz_code0_db"] == pytest.approx(gamma_db(70.0), abs=0.05)
+    assert printed["s11_db"] == pytest.approx(gamma_db(70.0), abs=0.05)
+
+
+def test_s11_second_input_worst_of_two(run_folder, capsys):
+    s11_records(run_folder, {400e6: (130.0, 60.0), 600e6: (85.0, 60.0)}, second=True)
+    s11.run(second=True)
+    printed = figures(capsys)
+    # only code 0 is stepped on the second input, so the later impedance never counts
+    assert printed["s11_in2_400mhz_code0_db"] == pytest.approx(gamma_db(130.0), abs=0.05)
+    assert printed["s11_in2_600mhz_code0_db"] == pytest.approx(gamma_db(85.0), abs=0.05)
+    assert printed["s11_in2_db"] == pytest.approx(gamma_db(130.0), abs=0.05)
+    assert "s11_db" not in printed
+
+
 def test_s11_missing_lo(run_folder):
-    s11_records(run_folder, {lo: (120.0, 120.0) for lo in s11.LO_HZ})
-    (run_folder / "s11_500e6.dat").unlink()
+    s11_records(run_folder, {tone: (120.0, 120.0) for tone in s11.TONES_HZ.values()})
+    (run_folder / "s11_480e6.dat").unlink()
     with pytest.raises(WaveError):
         s11.run()
 

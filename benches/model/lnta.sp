@@ -18,13 +18,13 @@ rsource_p source_p in_p 750
 rsource_n source_n in_n 750
 xcin_p in_p rx_p sky130_fd_pr__cap_mim_m3_1 W=30 L=34 MF=1 m=1
 xcin_n in_n rx_n sky130_fd_pr__cap_mim_m3_1 W=30 L=34 MF=1 m=1
-xlnta rx_p rx_n rx_p rx_n out_p out_n cm cm vcm vdd 0 lnta
+xlnta rx_p rx_n rx_p rx_n out_p out_n cm cm vcm vdd vdd 0 lnta
 vdrive drive 0 dc 0 ac 0
 bout_p out_p 0 v=v(vcm)+v(drive)/2
 bout_n out_n 0 v=v(vcm)-v(drive)/2
 
 * large signal: differential input swept at dc about vcm, output into its load
-xlnta_dc dc_p dc_n dc_p dc_n dc_out_p dc_out_n dc_cm dc_cm vcm vdd 0 lnta
+xlnta_dc dc_p dc_n dc_p dc_n dc_out_p dc_out_n dc_cm dc_cm vcm vdd vdd 0 lnta
 vinput input 0 0
 bdc_p dc_p 0 v=v(vcm)+v(input)/2
 bdc_n dc_n 0 v=v(vcm)-v(input)/2

@@ -18,19 +18,33 @@ rsource_n source_n in_n 50
 xcin_p in_p rx_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
 xcin_n in_n rx_n sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
 
+* vector-modulator mode: second input terminated, second lntas and the cartesian bank off
+rt2_p in2_p 0 50
+rt2_n in2_n 0 50
+xcin2_p in2_p rx2_p sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+xcin2_n in2_n rx2_n sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=17 m=17
+vmode mode 0 0
+rmode mode cartesian 1k
+
 * switches frozen in phase 0 at code 0
 vlo0 lo0 0 {vdd}
 vlo1 lo1 0 0
 vlo2 lo2 0 0
 vlo3 lo3 0 0
+vlo0_c lo0_c 0 0
+vlo1_c lo1_c 0 0
+vlo2_c lo2_c 0 0
+vlo3_c lo3_c 0 0
 vsel0 sel0 0 {vdd}
 vsel1 sel1 0 0
 vsel2 sel2 0 0
 vsel3 sel3 0 0
 
 * each slice into fifteen times the tia input resistance a side, with its own ammeters
-.subckt loaded_slice rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd
-xslice rx_p rx_n rx_p rx_n cm cm lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 i_p q_p i_n q_n vcm vdd 0 slice
+.subckt loaded_slice rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd
+xslice rx_p rx_n rx_p rx_n cm cm rx2_p rx2_n rx2_p rx2_n cm2 cm2
++ lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3 i_p q_p i_n q_n cartesian vcm vdd 0 slice
 vip i_p ip 0
 vin i_n in 0
 rip ip load {rload}
@@ -39,21 +53,36 @@ rqp q_p load {rload}
 rqn q_n load {rload}
 .ends
 bload load 0 v=v(vcm)
-xs1 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs2 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs3 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs4 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs5 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs6 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs7 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs8 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs9 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs10 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs11 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs12 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs13 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs14 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
-xs15 rx_p rx_n lo0 lo1 lo2 lo3 sel0 sel1 sel2 sel3 load vcm vdd loaded_slice
+xs1 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs2 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs3 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs4 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs5 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs6 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs7 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs8 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs9 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs10 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs11 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs12 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs13 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs14 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
+xs15 rx_p rx_n rx2_p rx2_n lo0 lo1 lo2 lo3 lo0_c lo1_c lo2_c lo3_c sel0 sel1 sel2 sel3
++ cartesian load vcm vdd loaded_slice
 
 .control
 set wr_vecnames

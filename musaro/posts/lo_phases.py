@@ -56,19 +56,20 @@ def nominal(run):
     emit("power_mw", power * 1e3)
 
 
-def skewed_duty(run):
+def skewed_duty(run, duty_pct):
     t, vdd, period, start, stop = window(run)
     phases = [run[name] for name in PHASES]
     widths = lo.phase_widths(t, phases, vdd / 2, period, start, stop)
     gain_db = lo.iq_gain_db(widths)
-    emit("iq_gain_db_at_49pct_duty", gain_db)
-    emit("image_db_at_49pct_duty", lo.image_rejection_db(gain_db))
+    emit(f"iq_gain_db_at_{duty_pct}pct_duty", gain_db)
+    emit(f"image_db_at_{duty_pct}pct_duty", lo.image_rejection_db(gain_db))
 
 
 def main():
     try:
         nominal(load("lo_phases_50"))
-        skewed_duty(load("lo_phases_49"))
+        skewed_duty(load("lo_phases_49"), 49)
+        skewed_duty(load("lo_phases_51"), 51)
     except (WaveError, lo.LoError) as error:
         print(f"lo_phases: {error}", file=sys.stderr)
         sys.exit(1)

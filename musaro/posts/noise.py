@@ -9,14 +9,14 @@ from musaro.waves import WaveError, emit, read_wrdata
 # substrings of the instance path, which for a top-level bench element is its bare name
 GROUPS = {
     "source": ["rsp", "rsn"],
-    "front": [".xlnta.", ".xbias.", ".xcin"],
-    "back": [".xmix.", ".xsel.", ".xtia_", ".xdec", ".xlo."],
-    "bench": ["rclk", "rrst", "rc8_", "rc4_", "rc2_", "rc1_", "xrn_", "xrv_"],
+    "front": [".xlnta.", ".xlnta2.", ".xbias.", ".xcin", "rt2_"],
+    "back": [".xmix.", ".xmix2.", ".xsel.", ".xtia_", ".xdec", ".xlo."],
+    "bench": ["rclk", "rrst", "rmode", "rc8_", "rc4_", "rc2_", "rc1_", "xrn_", "xrv_"],
 }
 SLICES = 15
 # a drawn slice's devices are renumbered by the extraction, so they are grouped by gate net:
 # switches clocked by an lo phase or a select line belong to the back end
-BACK_GATES = {"lo0", "lo1", "lo2", "lo3", "sel0", "sel1", "sel2", "sel3"}
+BACK_GATES = {"lo0", "lo1", "lo2", "lo3", "lo0_c", "lo1_c", "lo2_c", "lo3_c", "sel0", "sel1", "sel2", "sel3"}
 POLY = ["bias", "rf", "rfb", "tail"]
 # a kit resistor whose noise is off by more than this is not trusted in .noise
 POLY_TOLERANCE = 0.1

@@ -1,7 +1,7 @@
 import numpy as np
 
 from musaro import measure
-from musaro.posts.common import check_frozen, main, run_dir
+from musaro.posts.common import check_frozen, load, main, run_dir, supply_volts
 from musaro.waves import emit, read_wrdata, vector
 
 SLICES = 15
@@ -49,11 +49,32 @@ def run():
                                    [f"lcm_out{k}" for k in slices], [f"vlc{k}" for k in slices],
                                    float(SLICES))
 
+
     emit("tia_margin_deg", tia)
     emit("tia_cm_margin_deg", tia_cm)
     emit("lnta_margin_deg", lnta)
     emit("lnta_cm_margin_deg", lnta_cm)
     emit("lnta_cm_gain_db", lnta_cm_gain)
+
+    # the second lnta's loops exist in cartesian mode alone, where the deck opens them
+    if cartesian_mode():
+        lnta2 = margin("lnta2", ["rx2_p", "rx2_n"], ["l2fb_p", "l2fb_n"], ["vl2_p", "vl2_n"], 1.0,
+                       differential=True)[0]
+        lnta2_cm, lnta2_cm_gain = margin("lnta2_cm", [f"l2cm_ctl{k}" for k in slices],
+                                         [f"l2cm_out{k}" for k in slices], [f"vl2c{k}" for k in slices],
+                                         float(SLICES))
+        emit("lnta2_margin_deg", lnta2)
+        emit("lnta2_cm_margin_deg", lnta2_cm)
+        emit("lnta2_cm_gain_db", lnta2_cm_gain)
+
+
+def cartesian_mode():
+    """Mode pin at the operating point: a level between the rails is an error."""
+    (level,) = load("stability_lo", "v(cartesian)")
+    ratio = float(level[-1]) / supply_volts()
+    if 0.1 < ratio < 0.9:
+        raise measure.MeasureError(f"the cartesian pin sits at {ratio:.2f} of vdd")
+    return ratio >= 0.9
 
 
 if __name__ == "__main__":
