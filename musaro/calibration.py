@@ -84,15 +84,17 @@ class Scene:
     parameters: model.Parameters
     main_slices: np.ndarray
     cancel_slices: np.ndarray
-    phase: float             # interferer at the cancellation path relative to the main path
+    phase: float                # interferer at the cancellation path relative to the main path
     level_db: float
-    rx: float                # rx amplitude of the interferer before the attenuators
-    noise: float             # variance of each measured component
-    rng: np.random.Generator
+    rx: float                   # rx amplitude of the interferer before the attenuators
+    noise: float                # variance of each measured component
+    rng: np.random.Generator    # measurement noise
+    windows: np.ndarray = None  # phase windows of one clk2x end, 49% unless given
 
     def outputs(self, main_index, cancel_index, cancel_db, with_main=True, with_cancel=True):
         """Wanted and image sidebands of the interferer at the combined output."""
         parameters = self.parameters
+        windows = parameters.windows_49 if self.windows is None else self.windows
         total = np.zeros(2, dtype=complex)
         paths = []
         if with_main:
@@ -102,7 +104,7 @@ class Scene:
             paths.append((GROUP_CODES[cancel_index], self.cancel_slices, level))
         for codes, slices, level in paths:
             rx = self.rx * level
-            i_out, q_out = model.path_output(parameters, codes, slices, parameters.windows_49, rx=rx)
+            i_out, q_out = model.path_output(parameters, codes, slices, windows, rx=rx)
             squeeze = model.compression(parameters, abs(rx))
             total += squeeze * np.array(model.sideband_pair(i_out, q_out))
         return total
@@ -151,8 +153,12 @@ def interferer_rx(parameters):
     return float(emf * abs(rx_over_input * input_over_emf))
 
 
-def scene(parameters, rng, phase=None, rx=None, noise=None):
-    """One draw: both paths' slice mismatch, the interferer's relative phase and level."""
+def scene(parameters, rng, phase=None, rx=None, noise=None, windows=None, noise_rng=None):
+    """One draw: both paths' slice mismatch, the interferer's relative phase and level.
+
+    The second inputs stay idle in the vector-modulator mode, so only the
+    first input's slices are drawn.
+    """
     main_slices = model.draw_slices(parameters, rng)
     cancel_slices = model.draw_slices(parameters, rng)
     drawn_phase = rng.uniform(0, 2 * np.pi)
@@ -160,7 +166,8 @@ def scene(parameters, rng, phase=None, rx=None, noise=None):
     return Scene(parameters, main_slices, cancel_slices,
                  drawn_phase if phase is None else phase, level_db,
                  interferer_rx(parameters) if rx is None else rx,
-                 noise_variance(parameters) if noise is None else noise, rng)
+                 noise_variance(parameters) if noise is None else noise,
+                 rng if noise_rng is None else noise_rng, windows)
 
 
 def rejection_db(one, main_search=True):
@@ -172,16 +179,32 @@ def rejection_db(one, main_search=True):
     return float(10 * np.log10(alone / max(combined, alone * 1e-20))), (main, cancel, steps)
 
 
-def draws(parameters, count=DRAWS, seed=SEED, phase=None, main_search=True):
-    """Rejection of every draw; phase fixes the interferer's relative phase when given."""
-    rng = np.random.default_rng(seed)
+def draws(parameters, count=DRAWS, seed=SEED, phase=None, main_search=True, windows=None):
+    """Rejection of every draw at one clk2x end; phase fixes the interferer's relative phase when given.
+
+    The draws and the measurement noise take separate streams of the seed.
+    The number of readings differs between ends, and a shared stream would
+    then hand each end different draws.
+    """
+    draw_seed, noise_seed = np.random.SeedSequence(seed).spawn(2)
+    rng = np.random.default_rng(draw_seed)
+    noise_rng = np.random.default_rng(noise_seed)
     rx = interferer_rx(parameters)
     noise = noise_variance(parameters)
     results = []
     for _ in range(count):
-        value, _ = rejection_db(scene(parameters, rng, phase, rx, noise), main_search)
+        one = scene(parameters, rng, phase, rx, noise, windows, noise_rng)
+        value, _ = rejection_db(one, main_search)
         results.append(value)
     return np.array(results)
+
+
+def duty_ends(parameters, count=DRAWS, seed=SEED):
+    """Rejection draws at each end of the clk2x duty range, and the end with the lower 5th percentile."""
+    rejections = {duty: draws(parameters, count, seed, windows=model.end_windows(parameters, duty))
+                  for duty in model.DUTY_ENDS_PCT}
+    worst = min(rejections, key=lambda duty: fifth_percentile(rejections[duty]))
+    return rejections, worst
 
 
 def fifth_percentile(values):

@@ -9,6 +9,10 @@ SLICES = len(COLUMN)
 BOLTZMANN = 1.380649e-23
 T_NOISE = 290.0
 SOURCE_OHM = 50.0
+# lo line on each pin (lo0 to lo3) of the first and of the second input's mixer
+FIRST_LINES = (0, 1, 2, 3)
+SECOND_LINES = (3, 0, 1, 2)
+DUTY_ENDS_PCT = (49, 51)
 
 
 class ModelError(ValueError):
@@ -35,7 +39,8 @@ class Parameters:
     tia_zin_ohm: np.ndarray
     windows_50: np.ndarray      # four phases at 50% clk2x
     windows_49: np.ndarray      # four phases at 49% clk2x
-    mixer_map: np.ndarray       # [phase, rail (p, n), output]
+    windows_51: np.ndarray      # four phases at 51% clk2x
+    mixer_map: np.ndarray       # [lo pin, rail (p, n), output]
     select_map: np.ndarray      # [code, output, input]
     sigma_gain: float           # relative spread of slice gain
     sigma_phase_deg: float
@@ -49,7 +54,7 @@ class Parameters:
             raise ModelError("slice conversion transconductance is zero")
         if not 0 <= self.sigma_gain < 0.5 or not 0 <= self.sigma_phase_deg < 30:
             raise ModelError(f"slice spread {self.sigma_gain:.3g}, {self.sigma_phase_deg:.3g} deg is not credible")
-        for name in ("windows_50", "windows_49"):
+        for name in ("windows_50", "windows_49", "windows_51"):
             windows = np.asarray(getattr(self, name))
             if windows.shape != (4,) or not np.all(np.abs(windows) > 0):
                 raise ModelError(f"{name} needs four non-zero phase windows")
@@ -82,12 +87,24 @@ def input_transfer(parameters):
     return rx_over_input, input_over_emf
 
 
+def pin_windows(windows, lines):
+    """Window on each mixer pin, from the windows of the lo lines that drive the pins."""
+    return np.asarray(windows)[list(lines)]
+
+
+def end_windows(parameters, duty_pct):
+    """Phase windows at one end of the clk2x duty range."""
+    if duty_pct not in DUTY_ENDS_PCT:
+        raise ModelError(f"no phase windows at {duty_pct}% clk2x")
+    return getattr(parameters, f"windows_{duty_pct}")
+
+
 def tia_inputs(parameters, code, windows):
     """Current into each tia input (i_p, q_p, i_n, q_n) per unit lnta current.
 
     The lnta's differential current leaves on the p rail and returns on the
-    n rail. Each rail reaches a mixer output through the phase that conducts,
-    weighted by that phase's window, and the phase select routes each mixer
+    n rail. Each rail reaches a mixer output through the pin that conducts,
+    weighted by that pin's window, and the phase select routes each mixer
     output to the tia inputs of the code.
     """
     rails = np.array([0.5, -0.5])
@@ -105,7 +122,7 @@ def slice_scale(parameters):
 
 
 def draw_slices(parameters, rng):
-    """One path's slice gains from the mismatch spread."""
+    """One input's slice gains from the mismatch spread."""
     gain = 1 + parameters.sigma_gain * rng.standard_normal(SLICES)
     phase = np.radians(parameters.sigma_phase_deg) * rng.standard_normal(SLICES)
     return gain * np.exp(1j * phase)
@@ -119,15 +136,26 @@ def group_codes(codes):
     return [by_group[group] for group in COLUMN]
 
 
-def path_output(parameters, codes, slices=None, windows=None, freq_hz=20e6, rx=1.0):
-    """I and Q output phasors of one receiver for a tone giving the rx phasor."""
+def path_output(parameters, codes, slices=None, windows=None, freq_hz=20e6, rx=1.0,
+                rx2=0.0, slices2=None, lines2=SECOND_LINES):
+    """I and Q output phasors of one receiver for tones giving the rx phasors of both inputs.
+
+    Each input has its own lnta and mixer in every slice, with its own slice
+    gains, and both mixers feed the same phase select. The second mixer's
+    pins take the lo lines in the order lines2.
+    """
     windows = parameters.windows_50 if windows is None else windows
-    slices = np.ones(SLICES) if slices is None else slices
+    positions = group_codes(codes)
     scale = slice_scale(parameters)
-    routes = [tia_inputs(parameters, code, windows) for code in range(4)]
     total = np.zeros(4, dtype=complex)
-    for code, gain in zip(group_codes(codes), slices):
-        total += scale * gain * rx * routes[code]
+    for amplitude, gains, lines in ((rx, slices, FIRST_LINES), (rx2, slices2, lines2)):
+        if amplitude == 0:
+            continue
+        gains = np.ones(SLICES) if gains is None else gains
+        pins = pin_windows(windows, lines)
+        routes = [tia_inputs(parameters, code, pins) for code in range(4)]
+        for code, gain in zip(positions, gains):
+            total += scale * gain * amplitude * routes[code]
     zt = transimpedance(parameters, freq_hz)
     return zt * (total[0] - total[2]), zt * (total[1] - total[3])
 
@@ -150,12 +178,33 @@ def conversion_gain_db(parameters, freq_hz=20e6):
     return float(20 * np.log10(abs(i_out)))
 
 
-def image_db(parameters):
-    """Image against wanted of I + jQ at code 0 with the 49% phases."""
-    i_out, q_out = path_output(parameters, (0, 0, 0, 0), windows=parameters.windows_49)
+def image_db(parameters, windows=None):
+    """Image against wanted of I + jQ at code 0, with the 49% phases unless windows are given."""
+    windows = parameters.windows_49 if windows is None else windows
+    i_out, q_out = path_output(parameters, (0, 0, 0, 0), windows=windows)
     wanted, image = sidebands(i_out, q_out)
     # an exact quadrature leaves no image at all; report it 300 dB down
     return float(20 * np.log10(max(abs(image) / abs(wanted), 1e-15)))
+
+
+def second_input(parameters, codes=(0, 0, 0, 0), windows=None, slices=None, slices2=None,
+                 lines2=SECOND_LINES):
+    """Gain ratio and phase in degrees of the second input against the first, equal tones on both.
+
+    Both are read on the first input's wanted sideband, in the frame in
+    which code 1 on every group turns the first input by +90 degrees.
+    """
+    first = sideband_pair(*path_output(parameters, codes, slices, windows))
+    second = sideband_pair(*path_output(parameters, codes, windows=windows, rx=0.0,
+                                        rx2=1.0, slices2=slices2, lines2=lines2))
+    wanted = 0 if abs(first[0]) >= abs(first[1]) else 1
+    ratio = second[wanted] / first[wanted]
+
+    reference = sideband_pair(*path_output(parameters, (0, 0, 0, 0), windows=windows))[wanted]
+    turned = sideband_pair(*path_output(parameters, (1, 1, 1, 1), windows=windows))[wanted]
+    if np.angle(turned / reference) < 0:
+        ratio = np.conj(ratio)
+    return float(abs(ratio)), float(np.degrees(np.angle(ratio)))
 
 
 def output_noise(parameters, freq_hz=20e6):

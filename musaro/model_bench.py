@@ -217,9 +217,11 @@ def simulate(corner):
         params={"rload": f"{column_load:.6g}"}))
 
     commutated = slice_results(blocks.run_deck("benches/slice.sp", corner, "slice", ["slice.dat"]))
-    phases = blocks.run_deck("benches/lo_phases.sp", corner, "lo_phases", ["lo_phases_50.dat", "lo_phases_49.dat"])
-    window_50 = windows(blocks.read(phases, "lo_phases_50.dat"), switches["gate_v"], switches["conductance"])
-    window_49 = windows(blocks.read(phases, "lo_phases_49.dat"), switches["gate_v"], switches["conductance"])
+    duties = (50,) + model.DUTY_ENDS_PCT
+    records = [f"lo_phases_{duty}.dat" for duty in duties]
+    phases = blocks.run_deck("benches/lo_phases.sp", corner, "lo_phases", records)
+    phase_windows = {f"windows_{duty}": windows(blocks.read(phases, name), switches["gate_v"], switches["conductance"])
+                     for duty, name in zip(duties, records)}
 
     noise_folder = blocks.run_deck("benches/noise.sp", corner, "noise", ["noise_a_i.dat", "noise_b_i.dat"])
     nf = noise_figure(noise_folder, corner)
@@ -236,8 +238,7 @@ def simulate(corner):
         tia_zt_ohm=tia["zt_ohm"],
         tia_zin_ohm=tia["zin_ohm"],
         tia_cubic=tia["cubic"],
-        windows_50=window_50,
-        windows_49=window_49,
+        **phase_windows,
         mixer_map=switches["mixer_map"],
         select_map=switches["select_map"],
         nf_dsb_db=nf,
@@ -248,7 +249,7 @@ def simulate(corner):
     return parameters, gain
 
 
-def record(folder, parameters, rejections):
+def record(folder, parameters, rejections, worst):
     def plain(item):
         if isinstance(item, np.ndarray):
             return [plain(element) for element in item.tolist()]
@@ -260,7 +261,22 @@ def record(folder, parameters, rejections):
 
     fields = {name: plain(getattr(parameters, name)) for name in parameters.__dataclass_fields__}
     (folder / "model_parameters.json").write_text(json.dumps(fields, indent=1) + "\n")
-    np.savetxt(folder / "rejection_draws.csv", rejections, fmt="%.4f", header="rejection_db", comments="")
+    np.savetxt(folder / "rejection_draws.csv", rejections[worst], fmt="%.4f", header="rejection_db", comments="")
+    for duty, values in rejections.items():
+        np.savetxt(folder / f"rejection_draws_{duty}.csv", values, fmt="%.4f", header="rejection_db", comments="")
+
+
+def second_input_spread(parameters, count=calibration.DRAWS, seed=calibration.SEED):
+    """Second input against the first over slice draws of its own, code 0 and 50% clk2x."""
+    rng = np.random.default_rng(seed)
+    gains, phases = [], []
+    for _ in range(count):
+        first = model.draw_slices(parameters, rng)
+        second = model.draw_slices(parameters, rng)
+        ratio, phase = model.second_input(parameters, slices=first, slices2=second)
+        gains.append(20 * np.log10(ratio))
+        phases.append(phase)
+    return np.array(gains), np.array(phases)
 
 
 def run():
@@ -268,28 +284,46 @@ def run():
     parameters, transistor_db = simulate(corner)
 
     gain_db = model.conversion_gain_db(parameters)
-    rejections = calibration.draws(parameters)
-    record(corner.folder, parameters, rejections)
+    rejections, worst = calibration.duty_ends(parameters)
+    fifths = {duty: calibration.fifth_percentile(values) for duty, values in rejections.items()}
+    record(corner.folder, parameters, rejections, worst)
+
+    images = {duty: model.image_db(parameters, model.end_windows(parameters, duty)) for duty in model.DUTY_ENDS_PCT}
+    second_ratio, second_phase = model.second_input(parameters)
+    spread_db, spread_deg = second_input_spread(parameters)
 
     rx_over_input, input_over_emf = model.input_transfer(parameters)
     print(f"model parameters at {corner.name}: gconv {abs(parameters.gconv) * 1e3:.4f} mS, "
           f"lnta gm {abs(parameters.gm) * 1e3:.4f} mS, zt(20 MHz) {abs(model.transimpedance(parameters, OFFSET_HZ)):.1f} ohm, "
           f"rx over input {20 * np.log10(abs(rx_over_input)):.3f} dB, input over emf {20 * np.log10(abs(input_over_emf)):.3f} dB, "
           f"slice spread {100 * parameters.sigma_gain:.2f}% and {parameters.sigma_phase_deg:.3f} deg", file=sys.stderr)
-    percentiles = np.percentile(rejections, [0, 5, 25, 50, 75, 95, 100])
-    print("rejection over the draws (min, 5, 25, 50, 75, 95 %, max): "
-          + ", ".join(f"{item:.2f}" for item in percentiles) + " dB", file=sys.stderr)
+    for duty, values in rejections.items():
+        percentiles = np.percentile(values, [0, 5, 25, 50, 75, 95, 100])
+        print(f"rejection over the draws at {duty}% clk2x (min, 5, 25, 50, 75, 95 %, max): "
+              + ", ".join(f"{item:.2f}" for item in percentiles) + " dB", file=sys.stderr)
+    print(f"rejection_db is set by the {worst}% clk2x end", file=sys.stderr)
+    print(f"second input against the first over {spread_db.size} draws of its own slices: "
+          f"{spread_db.min():.3f} to {spread_db.max():.3f} dB, {spread_deg.min():.3f} to {spread_deg.max():.3f} deg",
+          file=sys.stderr)
 
-    emit("rejection_db", calibration.fifth_percentile(rejections))
+    emit("rejection_db", fifths[worst])
     emit("gain_error_db", abs(gain_db - transistor_db))
     emit("iip3_dbm", model.iip3_dbm(parameters))
+    for duty in model.DUTY_ENDS_PCT:
+        emit(f"rejection_{duty}_db", fifths[duty])
+    for duty in model.DUTY_ENDS_PCT:
+        emit(f"image_{duty}_db", images[duty])
+    emit("image_db", max(images.values()))
     emit("model_gain_db", gain_db)
     emit("transistor_gain_db", transistor_db)
-    emit("image_db", model.image_db(parameters))
+    emit("second_gain_db", 20 * np.log10(second_ratio))
+    emit("second_phase_deg", second_phase)
+    emit("second_gain_sigma_db", np.std(spread_db, ddof=1))
+    emit("second_phase_sigma_deg", np.std(spread_deg, ddof=1))
     emit("slice_sigma_gain_pct", 100 * parameters.sigma_gain)
     emit("slice_sigma_phase_deg", parameters.sigma_phase_deg)
     emit("output_noise_nv", 1e9 * np.sqrt(model.output_noise(parameters)))
-    emit("rejection_median_db", float(np.median(rejections)))
+    emit("rejection_median_db", float(np.median(rejections[worst])))
 
 
 def main():

@@ -41,6 +41,7 @@ def ideal_parameters(**changes):
         tia_zin_ohm=np.full(4, 30 + 0j),
         windows_50=pulse_windows([0.25] * 4),
         windows_49=pulse_windows([0.25] * 4),
+        windows_51=pulse_windows([0.25] * 4),
         mixer_map=mixer,
         select_map=select,
         sigma_gain=0.0,
@@ -116,6 +117,17 @@ def test_image_from_unequal_phase_widths():
     assert model.image_db(skewed) == pytest.approx(expected, abs=0.3)
 
 
+def test_image_at_each_duty_end():
+    skewed = pulse_windows([0.24, 0.26, 0.24, 0.26], [0, 0.24, 0.5, 0.74])
+    parameters = ideal_parameters(windows_51=skewed)
+    ratio = math.sin(0.24 * math.pi) / math.sin(0.26 * math.pi)
+    expected = 20 * math.log10(abs((1 - ratio) / (1 + ratio)))
+    assert model.image_db(parameters, model.end_windows(parameters, 51)) == pytest.approx(expected, abs=0.3)
+    assert model.image_db(parameters, model.end_windows(parameters, 49)) < -100
+    with pytest.raises(model.ModelError):
+        model.end_windows(parameters, 50)
+
+
 def test_rotation_by_code():
     parameters = ideal_parameters()
     reference, _ = model.sidebands(*model.path_output(parameters, (0, 0, 0, 0)))
@@ -130,6 +142,87 @@ def test_rotation_by_code():
     i_eight, _ = model.path_output(parameters, (0, 2, 2, 2))
     i_all, _ = model.path_output(parameters, (0, 0, 0, 0))
     assert abs(i_eight) / abs(i_all) == pytest.approx(1 / 15, rel=1e-9)
+
+
+# second input
+
+def test_second_input_is_a_quarter_turn_ahead():
+    parameters = ideal_parameters()
+    ratio, phase = model.second_input(parameters)
+    assert ratio == pytest.approx(1.0, abs=1e-9)
+    assert phase == pytest.approx(90.0, abs=1e-9)
+
+    # lo1, lo2, lo3, lo0 on the second mixer would land it a quarter turn behind
+    swapped_ratio, swapped = model.second_input(parameters, lines2=(1, 2, 3, 0))
+    assert swapped_ratio == pytest.approx(1.0, abs=1e-9)
+    assert swapped == pytest.approx(-90.0, abs=1e-9)
+    assert (phase - swapped) % 360 == pytest.approx(180.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes", [(1, 1, 1, 1), (2, 2, 2, 2), (3, 0, 1, 2), (0, 3, 3, 1)])
+def test_second_input_keeps_its_turn_at_every_code(codes):
+    ratio, phase = model.second_input(ideal_parameters(), codes)
+    assert ratio == pytest.approx(1.0, abs=1e-9)
+    assert phase == pytest.approx(90.0, abs=1e-9)
+
+
+def test_both_inputs_add_as_one_plus_j():
+    parameters = ideal_parameters()
+    first, _ = model.sidebands(*model.path_output(parameters, (0, 0, 0, 0)))
+    both, image = model.sidebands(*model.path_output(parameters, (0, 0, 0, 0), rx=1.0, rx2=1.0))
+    assert both / first == pytest.approx(1 + 1j, abs=1e-9)
+    assert abs(image) < 1e-9 * abs(both)
+    doubled, _ = model.sidebands(*model.path_output(parameters, (0, 0, 0, 0), rx2=2.0))
+    assert doubled / first == pytest.approx(1 + 2j, abs=1e-9)
+
+
+@pytest.mark.parametrize("lines, turn_deg", [((0, 1, 2, 3), 0.0), ((3, 0, 1, 2), 90.0),
+                                             ((2, 3, 0, 1), 180.0), ((1, 2, 3, 0), -90.0)])
+def test_second_input_turn_follows_its_pin_windows(lines, turn_deg):
+    ratio, phase = model.second_input(ideal_parameters(), lines2=lines)
+    assert ratio == pytest.approx(1.0, abs=1e-9)
+    assert (phase - turn_deg + 180) % 360 - 180 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_second_input_at_code_0_is_the_first_at_code_1():
+    # each pin takes the line that code 1 routes to the same tia input, so unequal widths and a
+    # late phase change both alike
+    skewed = pulse_windows([0.24, 0.26, 0.23, 0.26], [0, 0.24, 0.5, 0.76])
+    parameters = ideal_parameters(windows_50=skewed)
+    first = model.path_output(parameters, (1, 1, 1, 1), windows=skewed)
+    second = model.path_output(parameters, (0, 0, 0, 0), windows=skewed, rx=0.0, rx2=1.0)
+    assert second == pytest.approx(first, abs=1e-12)
+    swapped = model.path_output(parameters, (0, 0, 0, 0), windows=skewed, rx=0.0, rx2=1.0, lines2=(1, 2, 3, 0))
+    assert swapped == pytest.approx(model.path_output(parameters, (3, 3, 3, 3), windows=skewed), abs=1e-12)
+
+
+def test_second_input_with_slices_of_its_own():
+    parameters = ideal_parameters()
+    second = np.full(15, 1.1 * np.exp(1j * math.radians(2.0)))
+    ratio, phase = model.second_input(parameters, slices=np.ones(15), slices2=second)
+    assert ratio == pytest.approx(1.1, abs=1e-9)
+    # the weights' sideband is the conjugate one, so a lead at rf reads as a lag there
+    assert phase == pytest.approx(88.0, abs=1e-9)
+
+
+def test_second_input_in_the_netlist():
+    # the model's pin order against the slice's mixer instances
+    text = (blocks.ROOT / "spice" / "slice.spice").read_text()
+    instances = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("xmix")}
+    first = [int(name[2]) for name in instances["xmix"][3:7]]
+    second = [int(name[2]) for name in instances["xmix2"][3:7]]
+    assert instances["xmix2"][3:7] == ["lo3_c", "lo0_c", "lo1_c", "lo2_c"]
+    assert tuple(first) == model.FIRST_LINES
+    assert tuple(second) == model.SECOND_LINES
+
+
+def test_second_input_spread_over_draws():
+    gains, phases = model_bench.second_input_spread(ideal_parameters(), count=5)
+    assert gains == pytest.approx(np.zeros(5), abs=1e-9)
+    assert phases == pytest.approx(np.full(5, 90.0), abs=1e-9)
+    gains, phases = model_bench.second_input_spread(ideal_parameters(sigma_gain=0.02, sigma_phase_deg=0.5), count=40)
+    assert 0 < np.std(phases) < 1.0
+    assert np.mean(phases) == pytest.approx(90.0, abs=0.3)
 
 
 def test_iip3_from_a_known_cubic():
@@ -153,6 +246,8 @@ def test_parameters_check_catches_a_garbled_map():
         ideal_parameters(mixer_map=np.zeros((4, 4))).check()
     with pytest.raises(model.ModelError):
         ideal_parameters(sigma_gain=2.0).check()
+    with pytest.raises(model.ModelError, match="windows_51"):
+        ideal_parameters(windows_51=np.zeros(4)).check()
     with pytest.raises(model.ModelError):
         model.group_codes((0, 4, 0, 0))
 
@@ -204,6 +299,29 @@ def test_draws_repeat_with_the_seed():
     assert np.array_equal(first, second)
 
 
+def test_worse_duty_end_sets_the_rejection():
+    skewed = pulse_windows([0.235, 0.265, 0.235, 0.265], [0, 0.235, 0.5, 0.735])
+    ideal = pulse_windows([0.25] * 4)
+    parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8, windows_49=ideal, windows_51=skewed)
+    rejections, worst = calibration.duty_ends(parameters, count=20, seed=3)
+    assert worst == 51
+    assert np.array_equal(rejections[49], calibration.draws(parameters, count=20, seed=3, windows=ideal))
+    assert np.array_equal(rejections[51], calibration.draws(parameters, count=20, seed=3, windows=skewed))
+    assert calibration.fifth_percentile(rejections[51]) < calibration.fifth_percentile(rejections[49])
+
+    flipped = replace(parameters, windows_49=skewed, windows_51=ideal)
+    flipped_rejections, flipped_worst = calibration.duty_ends(flipped, count=20, seed=3)
+    assert flipped_worst == 49
+    assert np.array_equal(flipped_rejections[49], rejections[51])
+    assert np.array_equal(flipped_rejections[51], rejections[49])
+
+
+def test_equal_ends_see_the_same_draws():
+    parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8)
+    rejections, _ = calibration.duty_ends(parameters, count=10, seed=4)
+    assert np.array_equal(rejections[49], rejections[51])
+
+
 # block results
 
 def test_corner_needs_the_signoff_environment():
@@ -231,6 +349,14 @@ def test_a_mixer_phase_that_connects_nothing_fails(tmp_path):
                 header + "1.8 0.9 " + " ".join(str(item) for item in currents) + "\n")
     with pytest.raises(blocks.BlockError, match="phase 2 connects the n rail to no output"):
         model_bench.switch_results(tmp_path)
+
+
+def test_record_keeps_the_worse_end_as_the_draws(tmp_path):
+    rejections = {49: np.full(100, 27.0), 51: np.full(100, 24.0)}
+    model_bench.record(tmp_path, ideal_parameters(), rejections, 51)
+    assert np.loadtxt(tmp_path / "rejection_draws.csv", skiprows=1) == pytest.approx(rejections[51])
+    assert np.loadtxt(tmp_path / "rejection_draws_49.csv", skiprows=1) == pytest.approx(rejections[49])
+    assert (tmp_path / "rejection_draws.csv").read_text().splitlines()[0] == "rejection_db"
 
 
 def test_deck_takes_the_corner_includes(tmp_path):
