@@ -42,13 +42,7 @@ def run():
               for side in ("i", "q"))
     tia_cm = min(margin(f"tia_{side}_cm", [f"{side}cm_ctl"], [f"{side}cm_out"], [f"vc{side}"], 1.0)[0]
                  for side in ("i", "q"))
-    lnta = margin("lnta", ["rx_p", "rx_n"], ["lfb_p", "lfb_n"], ["vl_p", "vl_n"], 1.0,
-                  differential=True)[0]
-    slices = range(1, SLICES + 1)
-    lnta_cm, lnta_cm_gain = margin("lnta_cm", [f"lcm_ctl{k}" for k in slices],
-                                   [f"lcm_out{k}" for k in slices], [f"vlc{k}" for k in slices],
-                                   float(SLICES))
-
+    lnta, lnta_cm, lnta_cm_gain = lnta_loops("lnta", "rx", "lfb", "vl", "lcm", "vlc")
 
     emit("tia_margin_deg", tia)
     emit("tia_cm_margin_deg", tia_cm)
@@ -58,14 +52,20 @@ def run():
 
     # the second lnta's loops exist in cartesian mode alone, where the deck opens them
     if cartesian_mode():
-        lnta2 = margin("lnta2", ["rx2_p", "rx2_n"], ["l2fb_p", "l2fb_n"], ["vl2_p", "vl2_n"], 1.0,
-                       differential=True)[0]
-        lnta2_cm, lnta2_cm_gain = margin("lnta2_cm", [f"l2cm_ctl{k}" for k in slices],
-                                         [f"l2cm_out{k}" for k in slices], [f"vl2c{k}" for k in slices],
-                                         float(SLICES))
+        lnta2, lnta2_cm, lnta2_cm_gain = lnta_loops("lnta2", "rx2", "l2fb", "vl2", "l2cm", "vl2c")
         emit("lnta2_margin_deg", lnta2)
         emit("lnta2_cm_margin_deg", lnta2_cm)
         emit("lnta2_cm_gain_db", lnta2_cm_gain)
+
+
+def lnta_loops(loop, rx, fb, source, cm, cm_source):
+    """Margin of one input's rf loop, and margin and low-frequency gain of its fifteen common-mode loops."""
+    slices = range(1, SLICES + 1)
+    rf = margin(loop, [f"{rx}_p", f"{rx}_n"], [f"{fb}_p", f"{fb}_n"], [f"{source}_p", f"{source}_n"], 1.0,
+                differential=True)[0]
+    cm_margin, cm_gain = margin(f"{loop}_cm", [f"{cm}_ctl{k}" for k in slices], [f"{cm}_out{k}" for k in slices],
+                                [f"{cm_source}{k}" for k in slices], float(SLICES))
+    return rf, cm_margin, cm_gain
 
 
 def cartesian_mode():
