@@ -12,15 +12,18 @@ passive mixer driven by four 25% LO phases, and steers the four mixer outputs in
 the I and Q TIAs through a static phase-selection block that rotates them by 0, 90, 180 or 270 degrees. The
 slices are grouped 8-4-2-1 with one 2-bit code per group. Every slice stays on whatever the weight, so the
 input match and the total transconductance do not move with the code. A static divide-by-two with AND
-gating makes the four LO phases from a clock at twice the LO, and a small control block loads the codes
-and lo_reset through a serial port.
+gating makes the four LO phases from a clock at twice the LO, and a small control block loads the codes,
+lo_reset and the mode through a serial port. A second input, with its own LNTA and mixer in every slice,
+serves Cartesian combining when the cartesian pin is high.
 
 ::
 
               +-------------------- 15 slices (groups 8, 4, 2, 1) --------------------+
-   in_p -Cin-+-> LNTA (inverters, RF, CMFB) -> mixer (8 switches) -> phase select ----+-> I TIA -> out_ip, out_in
-   in_n -Cin-+                                 ^ lo0..lo3            ^ select lines  +-> Q TIA -> out_qp, out_qn
-   clk2x, lo_reset -> LO generator (retiming flop, divide-by-2, AND gating, drivers)
+   in_p -Cin-+-> LNTA1 (inverters, RF, CMFB) -> mixer1 (lo0..lo3) ------+               |
+   in_n -Cin-+                                                         +-> phase select -+-> I TIA -> out_ip, out_in
+   in2_p -Cin+-> LNTA2 (header on cartesian) -> mixer2 (lo3_c..lo2_c) -+                 +-> Q TIA -> out_qp, out_qn
+   in2_n -Cin+                                          ^ select lines from the phase decoders
+   clk2x, lo_reset, cartesian -> LO generator (retiming flop, divide-by-2, AND gating, two driver banks)
    phase8..phase1 -> phase decoders         bias (vcm) -> every CMFB
 
 Ports
@@ -36,6 +39,13 @@ Ports
    * - in_p, in_n
      - input
      - IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (31 pF a side at tt)
+   * - in2_p, in2_n
+     - input
+     - Second IF input for Cartesian combining, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side in
+       Cartesian mode, AC-coupled on chip as the first input. Terminate it in 50 ohm a side when unused
+   * - cartesian
+     - input
+     - 1 turns the second input on (Cartesian mode), 0 gives the vector-modulator mode, CMOS levels
    * - clk2x
      - input
      - Clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51%
@@ -62,18 +72,39 @@ form a diamond of weights up to \|w\| = 15 on the axes and 10.6 near 45 degrees.
 all slices in phase. A tone above the LO appears at negative frequency in I + jQ.
 
 The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges.
-At 49% the phases of I and Q differ in width, which leaves an image of -31 to -42 dB (the model's image_db
-at the three corners). This image sets the cancellation floor of two copies at the fast corner.
+At either end of the 49 to 51% range the phases of I and Q differ in width, which leaves an image of -27 to
+-38 dB (the model's image at the three corners and both ends). This image sets the cancellation floor of two
+copies, worst at slow with clk2x at 51%.
+
+Cartesian mode
+--------------
+
+The reference receiver sums a second IF input, the imaginary part of a Cartesian-combined subarray, after a
+90 degree shift. In Musaro every slice holds a second LNTA and a second mixer, identical to the first, and
+both mixers feed the same four nodes ahead of the phase-select block, so one weight applies to the sum and
+the output is w (V1 + j V2). The second mixer takes lo3_c, lo0_c, lo1_c and lo2_c where the first takes lo0
+to lo3, a quarter LO period later, which puts the second input 90 degrees ahead of the first in the I + jQ
+frame in which code 1 multiplies by +j. Each pin of the second mixer takes the phase that code 1 routes to
+the same TIA input, so the quarter turn is as exact as the LO's own quadrature and does not depend on the
+clk2x duty cycle.
+
+The lines lo0_c to lo3_c come from a second bank of drivers in the LO generator, identical to the first and
+fed from the same AND gates, which holds its lines low while cartesian is low. Each LNTA has a pMOS header
+in series with its supply. The second LNTA's header follows cartesian and the first LNTA's is tied on, so
+both inputs see the same supply drop, and the first bank carries the same enable gate, tied on, so both
+banks have one delay. With cartesian low the second LNTA and its mixer are off and draw nothing, which is
+the vector-modulator mode of every row above. In Cartesian mode each TIA sees thirty LNTA outputs, so the
+first input's own gain falls by 1.0 to 1.5 dB against the vector-modulator mode.
 
 Control logic
 -------------
 
 The control block (rtl/musaro_ctrl.sv) runs on one 50 MHz clock. It synchronises sclk, sdi, cs_n and update
-with two flops each and shifts a 9-bit frame in, most significant bit first, on each rising edge of sclk
-while cs_n is low. When cs_n rises after exactly nine bits the frame is copied into the shadow register, and
+with two flops each and shifts a 10-bit frame in, most significant bit first, on each rising edge of sclk
+while cs_n is low. When cs_n rises after exactly ten bits the frame is copied into the shadow register, and
 any other bit count discards it. The registered outputs take the shadow register on the synchronised rising
 edge of update, which every copy of the receiver shares, so all copies change weight within one clk period
-of each other. Reset gives every group code 0 with lo_reset asserted.
+of each other. Reset gives every group code 0 with lo_reset asserted and cartesian at 0.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +131,10 @@ of each other. Reset gives every group code 0 with lo_reset asserted.
    * - lo_reset
      - output
      - To the LO generator, which retimes it on clk2x
+   * - cartesian
+     - output
+     - To the receiver's cartesian pin. 1 turns the second IF input on for Cartesian combining, and 0 gives the
+       vector-modulator mode
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +142,8 @@ of each other. Reset gives every group code 0 with lo_reset asserted.
 
    * - Frame bit
      - Field
+   * - 9
+     - cartesian
    * - 8
      - lo_reset
    * - 7:6, 5:4, 3:2, 1:0
@@ -139,12 +176,14 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 1b19e46 on
+Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 056fd0f on
 2026-12-21, unless a row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high
 R and C) and fast (ff, 1.89 V, 85 C, low R and C). Source says where a figure comes from. Extracted means
 the receiver with the extracted layout of the slice (capacitance only) in all fifteen positions, and the LO
 generator, TIAs, decoders and bias as schematics with estimated wire loads. Model means the Python model
-of the model bench, whose parameters are block simulations at the same corner.
+of the model bench, whose parameters are block simulations at the same corner. Every row of the
+specification is judged in the vector-modulator mode, with cartesian low and in2 terminated in 50 ohm a
+side.
 
 .. list-table::
    :header-rows: 1
@@ -160,114 +199,114 @@ of the model bench, whose parameters are block simulations at the same corner.
    * - Conversion gain, all slices in phase, LO 0.6 GHz, 20 MHz
      - at least 10 dB
      - extracted
-     - 18.27 dB
-     - 14.22 dB
-     - 18.50 dB
+     - 17.80 dB
+     - 13.83 dB
+     - 17.93 dB
      - met
    * - Wanted over image sideband (function)
      - at least 20 dB
      - extracted
-     - 47.8 dB
-     - 40.2 dB
-     - 48.6 dB
+     - 49.9 dB
+     - 39.8 dB
+     - 44.3 dB
      - met
-   * - S11, worst of 0.4, 0.5, 0.6 GHz at code 0 and \|w\| = 1
+   * - S11, worst of tones at 0.40, 0.50, 0.60 GHz at code 0 and \|w\| = 1
      - at most -10 dB
      - extracted
-     - -15.7 dB
-     - -17.7 dB
-     - -14.7 dB
+     - -14.4 dB
+     - -16.0 dB
+     - -13.5 dB
      - met
    * - Baseband -3 dB bandwidth
      - at least 50 MHz
      - extracted
-     - 95.2 MHz
-     - 75.4 MHz
-     - 119.1 MHz
+     - 94.6 MHz
+     - 74.6 MHz
+     - 118.0 MHz
      - met
    * - Rms phase error over eight states
      - at most 3 deg
      - extracted
-     - 0.78 deg
-     - 0.42 deg
-     - 0.89 deg
+     - 0.66 deg
+     - 0.48 deg
+     - 0.80 deg
      - met
    * - Rms phase error, 4 mismatch samples at tt
      - at most 3 deg
      - extracted
-     - 0.68 to 0.88 deg
+     - 0.56 to 0.70 deg
      -
      -
      - met
    * - Double-sideband noise figure at 20 MHz (estimate from .noise)
      - at most 12 dB
      - extracted
-     - 10.54 dB
+     - 10.73 dB
      -
      -
      - met
    * - Supply power
      - at most 60 mW
      - extracted
-     - 48.9 mW
+     - 50.2 mW
      -
      -
      - met
-   * - Interferer rejection after calibration, 5th percentile of 100 draws
+   * - Interferer rejection after calibration, 5th percentile of 100 draws, worse clk2x duty end
      - at least 20 dB
      - model
-     - 25.0 dB
-     - 27.6 dB
-     - 23.9 dB
+     - 24.2 dB
+     - 20.5 dB
+     - 22.9 dB
      - met
    * - Rejection, stretch
      - at least 25 dB
      - model
-     - 25.0 dB
-     - 27.6 dB
-     - 23.9 dB
-     - missed at fast
+     - 24.2 dB
+     - 20.5 dB
+     - 22.9 dB
+     - missed
    * - In-band IIP3, stretch
      - at least -5 dBm
      - model
-     - 1.4 dBm
-     - -2.7 dBm
-     - 8.7 dBm
+     - 1.6 dBm
+     - -2.6 dBm
+     - 8.6 dBm
      - met
    * - Model against transistors, conversion gain
      - at most 0.5 dB
      - model and extracted
-     - 0.063 dB
-     - 0.041 dB
-     - 0.043 dB
+     - 0.048 dB
+     - 0.098 dB
+     - 0.069 dB
      - met
    * - TIA loop phase margin
      - at least 45 deg
      - extracted
-     - 92.2 deg
-     - 88.0 deg
-     - 95.2 deg
+     - 92.4 deg
+     - 88.1 deg
+     - 95.4 deg
      - met
    * - TIA common-mode loop phase margin
      - at least 45 deg
      - extracted
-     - 58.7 deg
-     - 58.7 deg
-     - 70.1 deg
+     - 58.9 deg
+     - 58.9 deg
+     - 70.2 deg
      - met
    * - LNTA loop and common-mode loop phase margins
      - at least 45 deg
      - extracted
-     - 138.2, 99.8 deg
-     - 136.0, 100.8 deg
-     - 139.1, 97.8 deg
+     - 137.3, 99.6 deg
+     - 134.6, 100.5 deg
+     - 138.3, 97.3 deg
      - met
    * - Start-up, supply at 90% to every common mode within 20 mV
      - at most 150 ns
      - extracted
-     - 82.2 ns
-     - 75.0 ns
-     - 100.8 ns
+     - 105.1 ns
+     - 124.2 ns
+     - 118.1 ns
      - met
    * - Control logic testbench failures, unknown outputs after reset
      - 0, 0
@@ -279,15 +318,15 @@ of the model bench, whose parameters are block simulations at the same corner.
    * - Control logic routing violations, worst setup and hold slack (slow and fast, 5% derate)
      - 0, at least 0 ns
      - OpenROAD
-     - 0, 13.55 ns, 0.20 ns
+     - 0, 13.50 ns, 0.26 ns
      -
      -
      - met
    * - TIA input impedance at 20 MHz (project row)
      - at most 20 ohm
      - schematic
-     - 29.5 ohm
-     - 50.3 ohm
+     - 29.4 ohm
+     - 50.2 ohm
      - 25.4 ohm
      - missed
 
@@ -295,16 +334,76 @@ The remaining project rows of signoff/musaro.toml (LNTA transconductance and com
 and alignment, the ends of the supply and temperature range, and the slice's own transconductance) are met
 in the same run. They are listed with their figures in the README. The TIA input impedance stays open on
 signoff/pending: one inverter stage sits near 1/gm + RFB/(gm ro), and 20 ohm would need about 41 mW in the
-two TIAs. The input match still meets its row with \|w\| = 1 included. The rejection stretch row is missed at
-the fast corner, where the phase widths at 49% clk2x leave the image 31.4 dB down (model bench, fast). The
+two TIAs. The input match still meets its row with \|w\| = 1 included.
+
+Rejection is taken at the worse end of the clk2x duty range at each corner: 51% at tt and slow, 49% at fast
+(24.2 against 25.3 dB at tt, 20.5 against 26.7 dB at slow, 22.9 against 25.9 dB at fast). At slow the phase
+widths at 51% leave the model's image 27.2 dB down, so the row clears 20 dB by only 0.49 dB there. The
 images of the two paths cancel only when the interferer reaches both in phase, so the residual image limits
-the 5th percentile to 23.9 dB there.
+the 5th percentile, and the 25 dB stretch row is missed at every corner.
+
+The Cartesian mode is judged by the project's own rows on one transient a corner (cartesian bench), the
+second input's S11 bench and the stability bench with cartesian high, all on the extracted slices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure, Cartesian mode
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Second input's gain over the first's, one 20 MHz tone moved between the inputs
+     - within 0.5 dB
+     - -0.031 dB
+     - -0.045 dB
+     - -0.024 dB
+   * - Second input's phase against the first's in the frame of w, less 90 degrees
+     - within 2 deg
+     - 0.08 deg
+     - 0.14 deg
+     - 0.05 deg
+   * - First input's gain over the second's with cartesian low
+     - at least 30 dB
+     - 59.9 dB
+     - 60.3 dB
+     - 59.9 dB
+   * - Cartesian rising to the second input's gain within 0.5 dB (50 ns windows at their end)
+     - at most 200 ns
+     - 55 ns
+     - 60 ns
+     - 52.5 ns
+   * - First input's conversion gain in Cartesian mode, 20 MHz
+     -
+     - 16.7 dB
+     - 12.3 dB
+     - 16.9 dB
+   * - S11 of the second input, tones at 0.40 and 0.60 GHz, code 0
+     - at most -10 dB
+     - -16.0 dB
+     - -17.6 dB
+     - -14.4 dB
+   * - TIA, TIA common-mode, LNTA and LNTA common-mode margins, both inputs
+     - at least 45 deg
+     - 58.9 to 137.3 deg
+     - 58.9 to 134.6 deg
+     - 70.2 to 138.3 deg
+   * - Supply power
+     - at most 85 mW at tt
+     - 77.7 mW
+     - 41.3 mW
+     - 127.4 mW
+
+Supply power in the vector-modulator mode is 50.2 mW at tt, 24.9 mW at slow and 85.6 mW at fast
+(conversion bench), against 77.7, 41.3 and 127.4 mW in Cartesian mode (cartesian bench, both inputs
+driven). The second LNTAs and the second driver bank take the difference.
 
 Curves
 ------
 
 The plots are generated by doc/plots.py from the run folder of the CI run named above (spec/values.csv and
-the bench records), with ``python3 doc/plots.py build/signoff/musaro --label "CI run of commit 1b19e46"``.
+the bench records), with ``python3 doc/plots.py build/signoff/musaro --label "CI run of commit 056fd0f"``.
 They are committed with the script.
 
 .. figure:: conversion_gain.png
@@ -317,15 +416,17 @@ They are committed with the script.
 
 .. figure:: s11.png
 
-   S11 against LO frequency at code 0 and at \|w\| = 1 (extracted).
+   S11 against tone frequency, 20 MHz from the LO, at code 0 and at \|w\| = 1 (extracted).
 
 .. figure:: rejection.png
 
-   Distribution of the interferer rejection over the 100 calibrated draws at each corner (model).
+   Distribution of the interferer rejection over the 100 calibrated draws at each corner, at the worse end of
+   the clk2x duty range (model).
 
 .. figure:: slice_layout.png
 
-   The unit slice, 82.6 x 17.4 um, drawn by layout/slice.tcl (layout, made by ``make picture``).
+   The unit slice with both inputs, 76.6 x 34.8 um, drawn by layout/slice.tcl (layout, made by
+   ``make picture``).
 
 Model and calibration
 ---------------------
@@ -350,19 +451,19 @@ models and netlists.
      - fast
    * - Slice bench, commutated by the LO generator at 50% clk2x, fifteen times the TIA input impedance
      - Slice conversion transconductance at 20 MHz
-     - 0.735 mS
-     - 0.423 mS
-     - 0.858 mS
+     - 0.706 mS
+     - 0.412 mS
+     - 0.817 mS
    * - Switches at vcm with the decoder, .op and a gate sweep
      - Mixer and select maps, conduction against gate voltage
      -
      -
      -
-   * - LO generator, 49% clk2x
-     - Phase windows, so the image at code 0
-     - -33.7 dB
-     - -42.1 dB
-     - -31.4 dB
+   * - LO generator, 49% and 51% clk2x
+     - Phase windows, so the image at code 0 (49%, 51%)
+     - -34.2, -31.9 dB
+     - -38.4, -27.2 dB
+     - -30.1, -35.9 dB
    * - TIA, .ac
      - Transimpedance at 20 MHz
      - 753 ohm
@@ -370,26 +471,26 @@ models and netlists.
      - 670 ohm
    * - Fifteen separate slices with the PDK's mismatch, .ac
      - Spread of slice gain and phase (one sigma)
-     - 1.55%, 0.39 deg
-     - 4.53%, 1.08 deg
-     - 0.85%, 0.19 deg
+     - 1.16%, 0.34 deg
+     - 3.65%, 0.98 deg
+     - 0.64%, 0.16 deg
    * - LNTA and TIA, .dc sweeps
      - Cubic terms, so the in-band IIP3
-     - 1.4 dBm
-     - -2.7 dBm
-     - 8.7 dBm
+     - 1.6 dBm
+     - -2.6 dBm
+     - 8.6 dBm
    * - Frozen receiver, .noise
      - Output noise density of I
-     - 24.2 nV/rtHz
+     - 23.7 nV/rtHz
      - 19.2 nV/rtHz
-     - 23.9 nV/rtHz
+     - 23.1 nV/rtHz
    * - Receiver, 80 ns at LO 0.6 GHz and 20 MHz
      - Transistor gain that the model's gain is held to
-     - 18.26 dB
-     - 14.21 dB
-     - 18.49 dB
+     - 17.79 dB
+     - 13.83 dB
+     - 17.94 dB
 
-The model's gain is 18.20 dB at tt, 14.17 dB at slow and 18.45 dB at fast. The slice's input admittance and
+The model's gain is 17.84 dB at tt, 13.92 dB at slow and 18.01 dB at fast. The slice's input admittance and
 the coupling capacitor come from the same slice bench, so the model also gives the input node's share of the
 source (-6.1 dB at tt against -6.0 dB for an exact match).
 
@@ -400,7 +501,16 @@ cancellation angle by arctangent. It picks the longest code within 6 degrees of 
 attenuator for the code's magnitude. It then searches that code and its eight nearest neighbours, one
 attenuator step either way, and the main path's codes 15, 14 + j and 14 - j, by measured power with noise
 in it. Each of the 100 draws (fixed seed) draws both paths' slices, the interferer's relative phase over 360
-degrees and its relative level over one attenuator step, and the image counts in the residual.
+degrees and its relative level over one attenuator step, and the image counts in the residual. The same
+100 draws run with the phase windows of each end of the clk2x duty range (49% and 51%), the draws and the
+measurement noise taking separate streams of the seed, and rejection_db is the lower of the two 5th
+percentiles.
+
+The model also takes the second input, each input with its own slice draws, and its mixer's pins take the
+windows of the LO phases a quarter period away. At code 0 with equal tones it puts the second input at
+exactly +90 degrees and 0 dB against the first, whatever the windows, because each pin of the second mixer
+takes the phase that code 1 routes to the same TIA input. Over 100 draws of its own slices the second input
+spreads by 0.035 dB and 0.12 degrees (one sigma) at tt, and by 0.11 dB and 0.33 degrees at slow.
 
 Linearity
 ---------
@@ -430,16 +540,19 @@ every group at code 0) over a 400 ns window, on the extracted slices.
 The lower product rises 28.5 dB for 10 dB of input. The transistors give an IIP3 of 2.3 to 3.1 dBm against
 the model's 1.4 dBm at tt, so the model reads 0.9 to 1.7 dB low. The upper product (27.5 MHz) rises only
 about 22 dB for 10 dB and does not follow the third-order slope. Its cause was not traced. This record was
-made with ``make two_tone`` on 2026-12-21 at commit 1b19e46, at tt only.
+made with ``make two_tone`` on 2026-12-21 at commit 1b19e46, at tt only, before the second input was added,
+and it was not run again since. The model's figure beside it is from that commit's CI run (1.4 dBm); the
+CI run of commit 056fd0f gives 1.6 dBm.
 
 Layout
 ------
 
-The unit slice is drawn in Magic from the PDK's device generators (layout/slice.tcl). It measures 82.6 x
-17.4 um, so the column of fifteen slices is 261 um long, and it carries 400 fF of wiring capacitance in its
+The unit slice is drawn in Magic from the PDK's device generators (layout/slice.tcl), with the first
+input's LNTA and mixer in its lower half and the second input's in its upper half. It measures 76.6 x
+34.8 um, so the column of fifteen slices is 522 um long, and it carries 706 fF of wiring capacitance in its
 extraction. It has no error in the PDK's KLayout deck or in Magic's full rules and matches its schematic in
-netgen (signoff/slice.toml, same CI run). The control logic, through the PDK's OpenROAD flow on sky130hd,
-occupies 2,379 um2 on a 70 x 70 um die at 71% utilisation.
+netgen with 70 devices and 32 ports (signoff/slice.toml, same CI run). The control logic, through the PDK's OpenROAD flow on sky130hd,
+occupies 2,582 um2 on a 70 x 70 um die at 77% utilisation.
 
 Changes from the reference design
 ---------------------------------

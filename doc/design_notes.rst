@@ -583,6 +583,11 @@ input line now carries 15 times 33.5 fF of drawn select-switch and line capacita
 tt, which was not broken down further. Start-up moved by 5 to 6 ns either way because it ends on a slow
 common-mode tail (see the start-up entry). No figure moved by more than 1 degree.
 
+Part of each difference is not layout. The schematic writes a device as its total width with nf fingers,
+and the kit can then pick another model bin than the drawn fingers of W/nf: the LNTA nMOS drew 379 uA in its
+schematic form against 349 uA as drawn fingers at one bias. The table counts that as a layout effect, which
+it is not.
+
 Noise terms of the extracted slice
 ----------------------------------
 
@@ -615,6 +620,16 @@ read 48.45 and 48.55 dB and the gain 18.4946 and 18.4952 dB. Two extractions of 
 the same capacitors in a different order, which changes ngspice's node order and is the likely cause. It was
 not traced further.
 
+Later CI runs kept their times in the README until the second input landed. The CI run of commit 1b19e46
+took 28.7 minutes and 152 CPU-minutes on 8 cores. The model bench took 165 to 175 s a corner and the flow
+166 s. The benches that were already there ran 1.9 to 2.3 times slower than in the run of commit 9531534
+with the same concurrency (conversion at tt 265 s against 113 s, phase at tt 533 s against 286 s), although
+the benches had not changed. The CI run of commit 210fa8f, which changed only documents and refactored the
+model and plotting code, took 15.7 minutes and 88 CPU-minutes, with the same figures except at the fast
+corner in the third or fourth digit (function 48.57 against 48.64 dB). That points to the machine's load
+during the slower run, which was not measured. The CI run of commit b1593e2, a refactor of the model bench,
+took 16.3 minutes.
+
 Drawing the slice
 -----------------
 
@@ -641,6 +656,149 @@ stack is not part of CI.
 
 The LNTA pMOS fingers went from 2.625 to 2.25 um with the change to W = 9 um. They are placed 0.1875 um lower
 so that their gate edge stays where the drawn gate straps meet it, and DRC and LVS passed again.
+
+Second input in the vector-modulator mode
+-----------------------------------------
+
+The second LNTA must be off with cartesian low, so each LNTA got a pMOS header in series with its supply,
+and LNTA1's header is tied on so that both inputs see the same drop. The header was sized on the lnta_op
+bench with a pfet_01v8 of 1000, 80, 40 and 20 um (schematic, tt, slow and fast, scratch copy). At 40 um it
+dropped 50 mV at tt and 68 mV at fast, but the supply current fell by only 1.2% at tt, because the CMFB
+trim makes up the current that the lower rail takes from the inverter pMOS, and the output common mode moved
+by less than 1.3 mV. The header is 60 um (about 33 mV at tt), which keeps the current within 1% of the
+unswitched LNTA.
+
+The LO generator's second bank takes the AND gates' outputs through a shared first inverter into a NAND2
+with the bank's enable in each driver chain. The first cut, with the first inverter at 15/20 um (nMOS/pMOS),
+overlapped adjacent phases by 19.1 ps at tt (lo_phases bench, schematic), because the larger load on the
+AND gate's weak pull-up delayed the end of each phase more than its start. The first inverter is now 19/16
+um, so its weak pMOS again delays the start of a phase more than its nMOS delays the end. The overlap is 0 at
+all three corners, the skew 0.39 to 2.05 ps and the narrowest phase 23.2% at tt against 23.8% before the
+change. The idle bank's gate load costs about 1.2 mW of generator power at tt (11.3 against 10.1 mW).
+
+Mixer switch size for both banks
+--------------------------------
+
+A mixer switch of 10/0.15 um reads 688 ohm at slow against 329 ohm at tt (model bench switch run), 2.09
+times, where the plan asked for 1.5. The ratio is set by the gate overdrive left at slow (vdd - vcm less an
+lvt threshold raised by body effect), not by the width, so no width meets it, and the plan's 1.5 can only be
+read as an absolute resistance. 14 um would give about 490 ohm at slow (1.5 times 329). The lo_phases bench
+put its cost at 0.86 mW of LO power a bank at tt (12.17 against 11.31 mW) and 5 ps of slower LO rise (58
+against 53 ps, nearer the 60 ps that the drivers are sized for), with 40% more switch capacitance on the
+LNTA outputs and the TIA inputs in both mixers. Its gain at slow is small: the noise estimate at slow read
+12.35 dB with 14 um against 12.50 dB with 10 um (noise bench, slow, schematic, scratch copies), and the
+conversion gain at slow keeps more than 4 dB above its row either way. The switches stay at 10 um in both
+mixers, and both banks drive the same 30 switch gates a line.
+
+Stability bench with the second LNTA off
+----------------------------------------
+
+The first stability run after the second input landed gave no figure in the vector-modulator mode: the
+post script failed with "loop gain phase is 178.5 deg at 10000 Hz" (stability bench, tt, schematic). The
+bench opened the second LNTA's loops in both modes, and with its header off that LNTA has no loop gain, so
+the double injection reads noise. Its loops are now opened only when the mode pin is high, and the post
+script reads the mode pin's level at the operating point and then requires those records. In the same run
+the second LNTA's common-mode loop read 361 degrees of margin in Cartesian mode, because the current
+injections of the first LNTA's common-mode loops were left on after their own analysis. They are now reset,
+and the second LNTA's margins match the first's (137.3 and 99.5 degrees at tt, extracted slices).
+
+Noise groups for the second input
+---------------------------------
+
+The noise post script failed on "onoise.m.xdut.xs1.xlnta2.xma1..." (noise bench, slow, schematic), a term
+that matched no group. The second LNTA, its coupling capacitors and the 50 ohm that terminates in2 are now
+front-end terms, the second mixer and the lines lo0_c to lo3_c are back-end terms, and the mode pin's
+resistor is a bench term.
+
+Cartesian post script on synthetic records
+------------------------------------------
+
+The post script's known-answer test commutates equal tones on both inputs through ideal 25% phases in numpy,
+with the second mixer in either order. Its first version placed samples on the phases by a floating modulo
+of time, which put some edge samples into the wrong phase. The records were then not stationary, and the
+second input read 89.2 degrees where exact commutation gives 90.00. Phases now come from the sample index.
+The switch-on figure had two blind spots. With the second path still rising in the last window before the
+tone moves, the final gain was taken from an unsettled window, and with the path never switching on every
+window matched the leakage and read 50 ns. The script now fails unless the window 20 ns before the last
+agrees with it within 0.1 dB, and unless the Cartesian gain stands at least 10 dB above the leakage.
+
+Cost of the second input in the vector-modulator mode
+-----------------------------------------------------
+
+Every row of the specification is judged with cartesian low and the second input's devices in place. The
+table holds the CI run of commit 056fd0f against the figures of the CI run of commit 1b19e46, which the README
+reported until then and whose circuits the CI run of commit b1593e2 repeated unchanged (that run's own
+figures were not kept). Both are on the extracted slices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, before / with the second input
+     - tt
+     - slow
+     - fast
+   * - conversion gain (dB)
+     - 18.27 / 17.80
+     - 14.22 / 13.83
+     - 18.50 / 17.93
+   * - S11, worst (dB)
+     - -15.7 / -14.4
+     - -17.7 / -16.0
+     - -14.7 / -13.5
+   * - bandwidth (MHz)
+     - 95.2 / 94.6
+     - 75.4 / 74.6
+     - 119.1 / 118.0
+   * - phase error (deg)
+     - 0.78 / 0.66
+     - 0.42 / 0.48
+     - 0.89 / 0.80
+   * - noise figure estimate (dB)
+     - 10.54 / 10.73
+     -
+     -
+   * - power (mW)
+     - 48.9 / 50.2
+     -
+     -
+   * - start-up (ns)
+     - 82.2 / 105.1
+     - 75.0 / 124.2
+     - 100.8 / 118.1
+
+Not all of each change is the second input's. The S11 row also moved for two other reasons: its tones now
+sit at 0.40, 0.50 and 0.60 GHz instead of 0.42, 0.52 and 0.62 GHz, and the coupling capacitors' bottom
+plates (0.28 pF a side) are now in the wire loads. One s11 run at fast without the bottom plates read
+-14.25 dB against -13.53 dB with them (s11 bench, fast, extracted slices, scratch copy of commit 056fd0f),
+so they take 0.7 dB there, and the new tones and the second input the remaining 0.5 dB. The second mixer's
+off switches add capacitance to the TIA inputs, and the bandwidth fell by 0.6 to 1.1 MHz. The conversion
+gain fell by 0.4 to 0.6 dB, which was not split between the header's drop, the second mixer's off
+capacitance and the bottom plates. Power rose by 1.3 mW at tt, of which the lo_phases bench puts 1.2 mW in
+the LO generator (the idle bank's gate load and the larger first driver stage). The noise estimate rose by
+0.19 dB. Start-up grew by 17 to 49 ns, most at slow, and the cause was not traced; the row keeps 26 ns of
+margin at slow and 31 ns at ss, 85 C (118.7 ns).
+
+The slice's extracted spread in the model bench is now 1.16% and 0.34 degrees at tt, 3.65% and 0.98
+degrees at slow and 0.64% and 0.16 degrees at fast (CI run of commit 056fd0f), against 1.55% and 0.39
+degrees at tt before. The merged extraction had written each device with M = N fingers and left the kit's
+mult at 1, and the kit scales mismatch by 1/sqrt(l w mult), so every merged device drew one finger's sigma
+for all its fingers. layout/extract.tcl now writes mult = N beside M = N on every merged MOS. mult enters the
+kit's models only in their mismatch terms. In a scratch run of 60 mismatch samples at tt, a lone switch of
+6 fingers of 5 um spread its current by 3.1% with mult = 6 against 9.2% without it.
+
+CI time with the second input
+-----------------------------
+
+The whole CI run of commit 056fd0f took 82.4 minutes and about 480 CPU-minutes on 8 cores, where the plan
+budgeted about 240. The plan took the second input's devices to add about half to every receiver bench. A
+40 ns conversion run on the schematic measured 114 s of analysis against 68 s before them (1.67 times),
+with about the same number of iterations, so the cost is device evaluation. The phase bench at 7 runs and
+133 minutes, and the startup bench at 7 runs and 85 minutes, pass the budget on their own. The Cartesian
+bench took 62 minutes over three corners against the 20 of the plan. Its rows stand last among the project
+rows, so its three runs started late and ran nearly alone for the last 20 minutes of the spec check. The
+README gives the time of each bench. No bench was shortened, since the phase and startup records are set by
+their rows (30 ns a state, a 200 ns start-up record).
 
 Model input network
 -------------------

@@ -195,3 +195,61 @@ datasheet that the layout brought up.
        I/Q imbalance comes from the phases at 49%.
      - The model bench's gain_error_db at every corner (0.041 to 0.063 dB, model against the 80 ns
        transistor run with the extracted slices, CI run of commit 1b19e46).
+
+Review of the Cartesian mode
+----------------------------
+
+The plan for the second input and for the cells still to be drawn was reviewed before design, with the
+figures of the landed receiver. The cases that held are below. R4-2 concerns the drawing of the LO
+generator, which is not drawn yet, so its coverage stays open until that cell lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - A second mixer on lo1, lo2, lo3, lo0 puts the second input at -90 degrees from the first in the
+       I + jQ frame in which code 1 multiplies by +j, so an input that leads by 90 degrees cancels instead
+       of adding, and a phase row less 90 degrees reads 180 degrees.
+     - serious
+     - The second mixer takes lo3, lo0, lo1, lo2 (of the second bank), which gives +90 degrees, and the
+       required direction is stated as +j in the frame of w.
+     - tests/test_cartesian.py commutates equal tones through ideal phases in both orders and pins +90 and
+       -90 degrees; tests/test_model.py pins the same answers in the model and checks its order against
+       spice/slice.spice. The Cartesian bench's in2_phase row at every corner.
+   * - R4-2
+     - The LO generator drawn with its four AND gates at one pitch leaves master_bar three pitches long
+       against one for the other divider outputs, which moves lo3's edge by about 4.8 ps and takes
+       lo_skew_range from 2.66 to about 6.3 ps.
+     - serious
+     - The four divider outputs on parallel tracks of one length with the same neighbours, and all eight
+       driver outputs of one length.
+     - Not covered yet: the LO generator is not drawn. It stays a schematic with estimated wire loads.
+   * - R4-3
+     - The slice's own row after every leaf is drawn still reads "has no layout yet", because the slice
+       bench loads the LO lines with fourteen ``mixer`` cells, which are never drawn alone.
+     - serious
+     - The slice bench loads each of the eight LO lines with one kit switch of the mixer's size with
+       m = 28 at vcm, so it holds only the drawn slice, kit devices and cells that are still to be drawn.
+     - benches/slice.sp. The row stays on signoff/pending until the LO generator, TIAs, decoder and bias
+       are drawn, with that reason.
+   * - R4-4
+     - After both steps the receiver grows from about 900 to about 1,370 devices, so every receiver bench
+       grows by half, and new benches add about 60 CPU-minutes, about 36 minutes of CI against 30.
+     - serious
+     - One Cartesian transient a corner carries both gains and phases, the leakage, the power and the
+       switch-on time; the second input's S11 runs at two LOs at code 0 only; the CPU time of each bench is
+       recorded.
+     - The timed whole CI run in a clean clone, recorded in the README with the CPU time of each bench.
+   * - R4-5
+     - Drawing the leaves and releasing before the second input would draw the slice and the LO generator
+       twice and certify a circuit that the next step changes.
+     - moderate
+     - The second input comes first, with the slice redrawn. The LO generator with both banks, the TIA,
+       the decoder and the bias are drawn afterwards, and the release comes last.
+     - The order of the work: the slice is drawn with both inputs (LVS 70 devices and 32 ports).

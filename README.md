@@ -11,11 +11,19 @@ by 0, 90, 180 or 270 degrees. The slices are grouped 8-4-2-1 with one 2-bit code
 current forms one of 256 weights while every slice stays on and the total gm does not move with the weight.
 A static divide-by-two with AND gating makes the four LO phases from a clock at twice the LO.
 
+A second input serves Cartesian combining. Each slice holds a second LNTA and a second mixer, identical to
+the first, which feed the same four nodes ahead of the phase-select block. The second mixer runs a quarter
+period later on a second bank of LO drivers, so one copy gives w (V1 + j V2). With cartesian low the second
+bank holds its lines low and a header in series with the second LNTA's supply turns it off, which gives the
+vector-modulator mode in which every row of the specification is judged.
+
 ```
             +------------------- 15 slices (groups 8, 4, 2, 1) -------------------+
- in_p ->Cin-+-> LNTA (inverters, RF, CMFB) -> mixer (8 switches) -> phase select -+-> I TIA -> out_ip, out_in
- in_n ->Cin-+                                  ^ lo0..lo3            ^ sel lines   +-> Q TIA -> out_qp, out_qn
- clk2x, lo_reset -> LO generator (retiming flop, divide-by-2, AND gating, drivers)
+ in_p ->Cin-+-> LNTA1 (inverters, RF, CMFB) -> mixer1 (lo0..lo3) --+                |
+ in_n ->Cin-+                                                       +-> phase select -+-> I TIA -> out_ip, out_in
+ in2_p ->Cin+-> LNTA2 (header on cartesian) -> mixer2 (lo3_c..lo2_c) +                +-> Q TIA -> out_qp, out_qn
+ in2_n ->Cin+                                        ^ sel lines from the phase decoders
+ clk2x, lo_reset, cartesian -> LO generator (retiming flop, divide-by-2, AND gating, two driver banks)
  phase8..phase1 -> phase decoders          bias (vcm) -> every CMFB
 ```
 
@@ -23,78 +31,117 @@ A static divide-by-two with AND gating makes the four LO phases from a clock at 
 
 The datasheet, doc/datasheet.rst, describes the receiver and its control logic in full, with the main curves
 and the changes from the reference design. Every figure below comes from the `signoff run` that `.ci/run`
-made on a clean clone of commit 1b19e46 on 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
+made on a clean clone of commit 056fd0f on 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
 -20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The receiver benches (conversion, s11, phase,
-noise, stability, startup) and the slice bench simulate the extracted layout of the slice (capacitance only,
-layout/extract.tcl) in all fifteen positions, with the LO generator, TIAs, decoders and bias as schematics
-with estimated wire loads. The block benches (lnta_op, tia_loop, lo_phases, lo_alignment) simulate
-schematics. The model bench runs the Python model on block simulations of the same corner, and holds its
-gain to an 80 ns transistor run on the extracted slices. Worst is the worst corner or mismatch sample, and
-the range spans all runs of the row. A row with `at` also runs at the supply and temperature ends it names.
+noise, stability, startup, cartesian, s11_in2) and the slice bench simulate the extracted layout of the slice
+(capacitance only, layout/extract.tcl) in all fifteen positions, with the LO generator, TIAs, decoders and
+bias as schematics with estimated wire loads. The block benches (lnta_op, tia_loop, lo_phases, lo_alignment)
+simulate schematics. The model bench runs the Python model on block simulations of the same corner, and
+holds its gain to an 80 ns transistor run on the extracted slices. Worst is the worst corner or mismatch
+sample, and the range spans all runs of the row. A row with `at` also runs at the supply and temperature
+ends it names.
+
+The rows of the specification are judged in the vector-modulator mode (cartesian low, in2 terminated in
+50 ohm a side), with the second input's devices in place.
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function (sideband of I + jQ) | at least 20 dB | extracted slices | 40.2 dB | slow | 40.2 to 48.6 dB | met |
-| function_typical | at least 20 dB | extracted slices | 47.8 dB | tt | | met |
-| conversion_gain | at least 10 dB | extracted slices | 14.2 dB | slow | 14.2 to 18.5 dB | met |
-| input_match (S11, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -14.7 dB | fast | -17.7 to -14.7 dB | met |
-| bandwidth | at least 50 MHz | extracted slices | 75.4 MHz | slow | 75.4 to 119.1 MHz | met |
-| phase_error | at most 3 deg | extracted slices | 0.89 deg | fast | 0.42 to 0.89 deg | met |
-| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.88 deg | tt | 0.68 to 0.88 deg | met |
-| noise_figure (DSB estimate from .noise) | at most 12 dB | extracted slices | 10.5 dB | tt | | met |
-| power | at most 60 mW | extracted slices | 48.9 mW | tt | | met |
-| tia_stability | at least 45 deg | extracted slices | 88.0 deg | slow | 88.0 to 95.2 deg | met |
-| tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.0 deg | tt | 92.0 to 92.1 deg | met |
-| tia_cm_stability | at least 45 deg | extracted slices | 58.7 deg | tt | 58.7 to 70.1 deg | met |
-| lnta_stability | at least 45 deg | extracted slices | 136.0 deg | slow | 136.0 to 139.1 deg | met |
-| lnta_cm_stability | at least 45 deg | extracted slices | 97.8 deg | fast | 97.8 to 100.8 deg | met |
-| startup | at most 150 ns | extracted slices | 100.8 ns | fast | 74.9 to 100.8 ns | met |
-| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 85.6 ns | tt | 84.3 to 85.6 ns | met |
-| startup_hot_slow (project row) | at most 150 ns | extracted slices | 93.9 ns | slow, 85 C | | met |
-| tia_cm_stability_range (project row, both supply ends) | at least 45 deg | extracted slices | 46.1 deg | slow, 1.89 V | 46.1 to 75.1 deg | met |
-| lnta_cm_loop_gain (project row, both supply ends) | at least 0 dB | extracted slices | 5.6 dB | fast, 1.71 V | 5.6 to 20.3 dB | met |
-| slice_gm (project row, slice bench) | at least 0.31 mS | extracted slice | 0.423 mS | slow | 0.423 to 0.858 mS | met |
-| lo_alignment (project row) | 0 misaligned starts | schematic | 0 | every corner | | met |
-| lo_alignment_range (project row) | 0 misaligned starts | schematic | 0 | every end | | met |
-| lnta_gm (project row) | at least 2.2 mS | schematic | 2.48 mS | slow | 2.48 to 3.63 mS | met |
-| lnta_gm_range (project row) | at least 2.2 mS | schematic | 2.40 mS | slow, 85 C, 1.71 V | 2.40 to 4.33 mS | met |
-| lnta_common_mode (project row) | within 20 mV of vcm | schematic | -5.0 mV | fast | -5.0 to -1.5 mV | met |
-| lnta_common_mode_range (project row) | within 20 mV of vcm | schematic | -5.8 mV | slow, 85 C, 1.89 V | -5.8 to 1.7 mV | met |
-| lnta_common_mode_trim_low (project row, 30 samples) | within 20 mV of vcm | schematic | 11.7 mV | fast, 1.71 V | -2.9 to 11.7 mV | met |
-| tia_input_impedance (project row) | at most 20 ohm | schematic | 50.3 ohm | slow | 25.4 to 50.3 ohm | missed, on signoff/pending |
-| lo_skew (project row) | at most 4.2 ps | schematic | 1.78 ps | fast | 0.40 to 1.78 ps | met |
-| lo_skew_range (project row) | at most 4.2 ps | schematic | 2.66 ps | slow, 85 C, 1.71 V | 0.81 to 2.66 ps | met |
-| lo_overlap (project row) | 0 ps | schematic | 0 ps | every corner | | met |
-| poly_noise_low, poly_noise_high (project rows) | 0.9 to 1.1 of 4kTR | schematic | 1.00 | every corner | | met |
-| rejection (5th percentile of 100 draws) | at least 20 dB | model | 23.9 dB | fast | 23.9 to 27.6 dB | met |
-| rejection_stretch | at least 25 dB | model | 23.9 dB | fast | 23.9 to 27.6 dB | missed at fast (stretch, gates nothing) |
-| iip3_stretch (in-band) | at least -5 dBm | model | -2.7 dBm | slow | -2.7 to 8.7 dBm | met (stretch) |
-| model_agreement (conversion gain) | at most 0.5 dB | model against extracted slices | 0.063 dB | tt | 0.041 to 0.063 dB | met |
+| function (sideband of I + jQ) | at least 20 dB | extracted slices | 39.8 dB | slow | 39.8 to 49.9 dB | met |
+| function_typical | at least 20 dB | extracted slices | 49.9 dB | tt | | met |
+| conversion_gain | at least 10 dB | extracted slices | 13.8 dB | slow | 13.8 to 17.9 dB | met |
+| input_match (S11, tones at 0.40, 0.50, 0.60 GHz, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -13.5 dB | fast | -16.0 to -13.5 dB | met |
+| bandwidth | at least 50 MHz | extracted slices | 74.6 MHz | slow | 74.6 to 118.0 MHz | met |
+| phase_error | at most 3 deg | extracted slices | 0.80 deg | fast | 0.48 to 0.80 deg | met |
+| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.70 deg | tt | 0.56 to 0.70 deg | met |
+| noise_figure (DSB estimate from .noise) | at most 12 dB | extracted slices | 10.7 dB | tt | | met |
+| power | at most 60 mW | extracted slices | 50.2 mW | tt | | met |
+| tia_stability | at least 45 deg | extracted slices | 88.1 deg | slow | 88.1 to 95.4 deg | met |
+| tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.3 deg | tt | 92.3 to 92.6 deg | met |
+| tia_cm_stability | at least 45 deg | extracted slices | 58.9 deg | tt | 58.9 to 70.2 deg | met |
+| lnta_stability | at least 45 deg | extracted slices | 134.6 deg | slow | 134.6 to 138.3 deg | met |
+| lnta_cm_stability | at least 45 deg | extracted slices | 97.3 deg | fast | 97.3 to 100.5 deg | met |
+| startup | at most 150 ns | extracted slices | 124.2 ns | slow | 105.1 to 124.2 ns | met |
+| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 107.1 ns | tt | 105.7 to 107.1 ns | met |
+| rejection (5th percentile of 100 draws, worse clk2x duty end) | at least 20 dB | model | 20.5 dB | slow, 51% | 20.5 to 24.2 dB | met |
+| rejection_stretch | at least 25 dB | model | 20.5 dB | slow | 20.5 to 24.2 dB | missed at every corner (stretch, gates nothing) |
+| iip3_stretch (in-band) | at least -5 dBm | model | -2.6 dBm | slow | -2.6 to 8.6 dBm | met (stretch) |
+| model_agreement (conversion gain) | at most 0.5 dB | model against extracted slices | 0.098 dB | slow | 0.048 to 0.098 dB | met |
 | logic_bench (testbench failures) | 0 | Icarus, RTL | 0 | | | met |
 | logic_reset (unknown outputs after reset) | 0 | Icarus, RTL | 0 | | | met |
 | logic_routing (routing violations) | 0 | OpenROAD, sky130hd | 0 | | | met |
-| logic_setup (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 13.55 ns | | | met |
-| logic_hold (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 0.20 ns | fast | | met |
+| logic_setup (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 13.50 ns | | | met |
+| logic_hold (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 0.26 ns | fast | | met |
+
+The project's own rows in the vector-modulator mode:
+
+| Row | Limit | Netlist | Worst | Where | Range | Status |
+|---|---|---|---|---|---|---|
+| startup_hot_slow | at most 150 ns | extracted slices | 118.7 ns | slow, 85 C | | met |
+| tia_cm_stability_range (both supply ends) | at least 45 deg | extracted slices | 46.3 deg | slow, 1.89 V | 46.3 to 75.2 deg | met |
+| lnta_cm_loop_gain (both supply ends) | at least 0 dB | extracted slices | 10.4 dB | fast, 1.71 V | 10.4 to 19.5 dB | met |
+| slice_gm (slice bench) | at least 0.31 mS | extracted slice | 0.412 mS | slow | 0.412 to 0.817 mS | met |
+| lo_alignment, lo_alignment_range | 0 misaligned starts | schematic | 0 | every corner and end | | met |
+| lnta_gm | at least 2.2 mS | schematic | 2.40 mS | slow | 2.40 to 3.50 mS | met |
+| lnta_gm_range | at least 2.2 mS | schematic | 2.32 mS | slow, 85 C, 1.71 V | 2.32 to 4.17 mS | met |
+| lnta_common_mode | within 20 mV of vcm | schematic | -6.7 mV | fast | -6.7 to -2.2 mV | met |
+| lnta_common_mode_range | within 20 mV of vcm | schematic | -7.1 mV | slow, 85 C, 1.89 V | -7.1 to -0.4 mV | met |
+| lnta_common_mode_trim_low (30 samples) | within 20 mV of vcm | schematic | 10.7 mV | fast, 1.71 V | -6.7 to 10.7 mV | met |
+| tia_input_impedance | at most 20 ohm | schematic | 50.2 ohm | slow | 25.4 to 50.2 ohm | missed, on signoff/pending |
+| lo_skew | at most 4.2 ps | schematic | 2.05 ps | slow | 0.39 to 2.05 ps | met |
+| lo_skew_range | at most 4.2 ps | schematic | 2.66 ps | slow, 85 C, 1.71 V | 1.08 to 2.66 ps | met |
+| lo_overlap | 0 ps | schematic | 0 ps | every corner | | met |
+| poly_noise_low, poly_noise_high | 0.9 to 1.1 of 4kTR | schematic | 1.00 | every corner | | met |
+
+The Cartesian mode's rows are the project's own. The second input's gain and phase are compared with the
+first's on one 20 MHz tone moved from in to in2 part-way through one transient a corner.
+
+| Row | Limit | Netlist | Worst | Where | Range | Status |
+|---|---|---|---|---|---|---|
+| in2_gain_match (in2 over in, cartesian mode) | within 0.5 dB | extracted slices | -0.045 dB | slow | -0.045 to -0.024 dB | met |
+| in2_phase (in2 against in, less 90 deg) | within 2 deg | extracted slices | 0.14 deg | slow | 0.05 to 0.14 deg | met |
+| in2_isolation (in over in2 with cartesian low) | at least 30 dB | extracted slices | 59.9 dB | fast | 59.9 to 60.3 dB | met |
+| in2_switch_on (cartesian rising to in2 within 0.5 dB) | at most 200 ns | extracted slices | 60 ns | slow | 52.5 to 60 ns | met |
+| cartesian_power | at most 85 mW | extracted slices | 77.7 mW | tt | | met |
+| in2_input_match (S11 of in2, 0.40 and 0.60 GHz, code 0) | at most -10 dB | extracted slices | -14.4 dB | fast | -17.6 to -14.4 dB | met |
+| tia, tia_cm, lnta, lnta_cm margins in cartesian mode | at least 45 deg | extracted slices | 58.9 deg (tia_cm) | tt | 58.9 to 138.3 deg | met |
+| lnta2_stability, lnta2_cm_stability | at least 45 deg | extracted slices | 97.2 deg (lnta2_cm) | fast | 97.2 to 138.3 deg | met |
+
+Supply power is 50.2 mW in the vector-modulator mode and 77.7 mW in Cartesian mode at tt (conversion and
+cartesian benches, extracted slices). The rejection row is taken at the worse end of the clk2x duty range at
+each corner (51% at tt and slow, 49% at fast), and at slow it clears 20 dB by only 0.49 dB, because the
+phase widths at 51% leave the model's image 27.2 dB down there.
 
 The drawn slice (signoff/slice.toml) has no error in the PDK's KLayout deck or in Magic's full rules, and
-matches its schematic in netgen (40 devices and 21 ports). Its extraction carries 400 fF of wiring
-capacitance. Its slice_gm row is met, but is held open there (a `tool:` row on signoff/pending) because its
-bench carries schematic loads, so the same row in signoff/musaro.toml stands in. The verdict of both
-configurations is SIGNOFF OPEN: every failing item is on signoff/pending. The rejection stretch row is
-missed at the fast corner, where the phase widths at 49% clk2x leave the image 31.4 dB down. It is printed
-and gates nothing. The four planted faults are caught: a decimal slip on the TIA common-mode compensation
-capacitor by tia_cm_stability, crossed select outputs in the phase decoder by rejection (0.14 to 0.15 dB),
-a missing via on a CMFB gate in the layout script by LVS, and a bit-count compare that accepts long frames
-by logic_bench (3,806 failures).
+matches its schematic in netgen (70 devices and 32 ports). Its extraction carries 706 fF of wiring
+capacitance. Its own slice_gm row is met, but is held open on signoff/pending because its bench still holds
+the LO generator, both TIAs, a decoder and the bias, which are not drawn yet, so the same row in
+signoff/musaro.toml stands in. The verdict of both configurations is SIGNOFF OPEN: every failing item is on
+signoff/pending. The four planted faults are caught: a decimal slip on the TIA common-mode compensation capacitor by
+tia_cm_stability (39.2 degrees at slow), crossed select outputs in the phase decoder by rejection (0.22 to
+0.23 dB), a missing via on a CMFB gate in the layout script by LVS (in both LNTAs), and a bit-count compare
+that accepts long frames by logic_bench (4,282 failures).
 
-The whole CI run took 28.7 minutes on the machine's 8 cores, with 152 CPU-minutes, under the aim of 30
-minutes. The model bench took 165 to 175 s a corner and the flow 166 s. The benches that were already there
-ran 1.9 to 2.3 times slower than in the CI run of commit 9531534 with the same concurrency (conversion at tt
-265 s against 113 s, phase at tt 533 s against 286 s), which took 13.2 minutes and 81 CPU-minutes. The benches themselves
-did not change. The CI run of commit 210fa8f, which changed only documents and refactored the model and
-plotting code, took 15.7 minutes and 88 CPU-minutes, with the same figures except at the fast corner in the
-third or fourth digit (function 48.57 against 48.64 dB). That points to the machine's load during the slower
-run, which was not measured.
+The whole CI run took 82.4 minutes on the machine's 8 cores and about 480 CPU-minutes, against the aim of
+30 minutes. It passes the budget because every receiver bench now carries the second input's devices, idle
+in the vector-modulator mode but evaluated at every time point: a 40 ns conversion run on the schematic spent
+114 s in analysis against 68 s before the second input, with about the same number of iterations (12,014
+against 12,379). The table gives
+the time of each bench in this run, summed over its runs (one ngspice thread a run, 8 runs at a time). The
+phase and startup benches pass the budget on their own, because their rows carry mismatch samples (seven
+runs each) and their records are 270 and 200 ns long. The history of earlier CI times is in the design notes.
+
+| Bench | Runs | Minutes | Bench | Runs | Minutes |
+|---|---|---|---|---|---|
+| phase | 7 | 132.7 | s11_in2 | 3 | 15.6 |
+| startup | 7 | 84.5 | lo_alignment | 15 | 10.0 |
+| cartesian | 3 | 61.6 | noise | 3 | 4.8 |
+| s11 | 3 | 45.6 | flow | 1 | 3.8 |
+| stability | 15 | 33.8 | lo_phases | 15 | 2.9 |
+| model | 3 | 27.0 | slice (both configurations) | 6 | 5.2 |
+| conversion | 3 | 25.2 | lnta_op, tia_loop, logic | 49 | 0.8 |
+
+The planted faults took 15 minutes of the run, most of it the model bench at three corners for the decoder
+fault.
 
 ## Setting up and running
 
@@ -129,36 +176,44 @@ item is on signoff/pending, which lists what is not met or not built yet, with i
 | in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (31 pF a side at tt) |
 | clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51% |
 | lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins. Copies that must share an LO phase take it from one clk2x-synchronous source common to all of them, with less skew than the clk2x period less that window, and any other reset calls for a new calibration |
+| in2_p, in2_n | input | second IF input for Cartesian combining, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side in Cartesian mode, AC-coupled on chip as the first |
+| cartesian | input | 1 turns the second input on (Cartesian mode), 0 gives the vector-modulator mode; CMOS levels |
 | phase8_1, phase8_0 ... phase1_1, phase1_0 | input | 2-bit phase code of each slice group (0, 1, 2, 3 for 0, 90, 180, 270 degrees), CMOS levels |
 | out_ip, out_in, out_qp, out_qn | output | baseband I and Q, differential, common mode at vcm (vdd/2), for 1 pF a side |
 | vdd, vss | supply | 1.8 V (1.71 to 1.89 V) and ground |
 
 The weight is w = 8 j^c8 + 4 j^c4 + 2 j^c2 + j^c1, where c8 to c1 are the group codes. Code 0 on every group
-puts all slices in phase. A tone above the LO appears at negative frequency in I + jQ.
+puts all slices in phase. A tone above the LO appears at negative frequency in I + jQ. In Cartesian mode the
+output is w (V1 + j V2): the second input lands 90 degrees ahead of the first in the I + jQ frame in which
+code 1 multiplies by +j, because its mixer takes lo3, lo0, lo1 and lo2 where the first takes lo0 to lo3.
 
 The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges. At
-49% the I and Q gains differ by 0.26 dB and the image is 36.4 dB down (lo_phases bench, tt, schematic, in
-the CI run named under Results).
+49% the I and Q gains differ by 0.25 dB and the image is 36.8 dB down, and at 51% by 0.34 dB with the image
+34.3 dB down (lo_phases bench, tt, schematic, widths at vdd/2, in the CI run named under Results).
 
 ## Slice layout
 
-The unit slice is drawn by layout/slice.tcl from the PDK's device generators in Magic. It is 82.6 um wide and
-17.4 um tall (1462 um2), so the column of fifteen is 261 um long. The LNTA sits at the left, with its two
-inverters interdigitated between dummies and its two feedback resistors side by side. The mixer switches sit
-in the middle under the four LO lines, which are separated by vss shields, and the phase-select switches at
-the right under the four baseband lines. Every vertical line runs on metal3 through the full height with its
+The unit slice is drawn by layout/slice.tcl from the PDK's device generators in Magic. It is 76.6 um wide and
+34.8 um tall (2694 um2), so the column of fifteen is 522 um long. The first input's LNTA and mixer fill the
+lower half and the second input's the upper half, each LNTA with its two inverters interdigitated between
+dummies, its two feedback resistors side by side, and its supply header in the n-well above the inverter
+pMOS. The first mixer's switches sit under lo0 to lo3 and the second mixer's under lo0_c to lo3_c, with vss
+shields between all eight lines. The phase-select switches sit at the right under the four baseband lines,
+in four rows of one select line each. Every vertical line runs on metal3 through the full height with its
 pin at the same x on both edges, so slices abut in a column.
 
 | Line | x (um) | Line | x (um) |
 |---|---|---|---|
 | vdd | 11.35 | lo0, lo1, lo2, lo3 | 36.6, 39.2, 41.8, 44.4 |
-| vcm | 19.05 | vss shields | 35.3 to 45.7, every 2.6 |
-| vss | 21.0 | i_p, q_p, i_n, q_n | 54.3, 61.8, 69.3, 76.8 |
-| rx_p, rx_n | 25.0, 28.4 | | |
+| vcm | 19.05 | lo0_c, lo1_c, lo2_c, lo3_c | 47.0, 49.6, 52.2, 54.8 |
+| cartesian | 20.0 | vss shields | 35.3 to 56.1, every 2.6 |
+| vss | 21.0 | i_p, q_p, i_n, q_n | 62.95, 66.45, 69.95, 73.45 |
+| rx_p, rx2_p, rx_n, rx2_n | 25.0, 26.7, 28.4, 30.1 | | |
 
 The select pins sel0 to sel3 face the right edge, where the sixteen select lines of the column run. fb_p,
-fb_n, cm_out and cm_ctl come out on the left edge on metal2, where the column ties fb_p and fb_n to the rx
-lines and each slice's cm_out to its own cm_ctl. The stability bench breaks these ties.
+fb_n, cm_out and cm_ctl come out on the left edge on metal2, with fb2_p, fb2_n, cm2_out and cm2_ctl 17.4 um
+above them. The column ties each fb pin to its rx line and each slice's cm_out to its own cm_ctl, and the
+stability bench breaks these ties.
 
 ![Slice layout](doc/slice_layout.png)
 
