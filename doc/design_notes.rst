@@ -776,8 +776,12 @@ off switches add capacitance to the TIA inputs, and the bandwidth fell by 0.6 to
 gain fell by 0.4 to 0.6 dB, which was not split between the header's drop, the second mixer's off
 capacitance and the bottom plates. Power rose by 1.3 mW at tt, of which the lo_phases bench puts 1.2 mW in
 the LO generator (the idle bank's gate load and the larger first driver stage). The noise estimate rose by
-0.19 dB. Start-up grew by 17 to 49 ns, most at slow, and the cause was not traced; the row keeps 26 ns of
-margin at slow and 31 ns at ss, 85 C (118.7 ns).
+0.19 dB. Start-up grew by 17 to 49 ns, most at slow. In the slow record of that run the last nodes to
+settle are the LNTA outputs' common mode (averaged over an LO period), which dips to 0.829 V, 24 mV under its
+final 0.853 V, while the TIAs' common mode comes down from 1.27 V at 80 to 100 ns, and then recovers with a
+time constant near 40 ns, entering the 20 mV band 124 ns after the supply reaches 90%. Why the dip and the
+recovery grew against the earlier design was not traced, since no earlier record was kept. The row keeps
+26 ns of margin at slow and 31 ns at ss, 85 C (118.7 ns).
 
 The slice's extracted spread in the model bench is now 1.16% and 0.34 degrees at tt, 3.65% and 0.98
 degrees at slow and 0.64% and 0.16 degrees at fast (CI run of commit 056fd0f), against 1.55% and 0.39
