@@ -318,6 +318,14 @@ def test_s11_second_input_worst_of_two(run_folder, capsys):
     assert "s11_db" not in printed
 
 
+def test_s11_arguments():
+    assert s11.second_input(["in2"]) is True
+    assert s11.second_input([]) is False
+    for garbled in (["in3"], ["in2", "in2"], ["IN2"]):
+        with pytest.raises(MeasureError, match="s11 post"):
+            s11.second_input(garbled)
+
+
 def test_s11_missing_lo(run_folder):
     s11_records(run_folder, {tone: (120.0, 120.0) for tone in s11.TONES_HZ.values()})
     (run_folder / "s11_480e6.dat").unlink()

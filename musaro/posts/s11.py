@@ -39,5 +39,12 @@ def run(second=False):
     emit(f"{prefix}_db", worst)
 
 
+def second_input(arguments):
+    """True for the second input's bench (argument in2), False for the first's (no argument)."""
+    if arguments not in ([], ["in2"]):
+        raise measure.MeasureError(f"s11 post takes no argument or in2, got {' '.join(arguments)}")
+    return arguments == ["in2"]
+
+
 if __name__ == "__main__":
-    main(lambda: run(second=sys.argv[1:] == ["in2"]))
+    main(lambda: run(second=second_input(sys.argv[1:])))
