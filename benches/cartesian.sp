@@ -14,7 +14,7 @@
 * -40 dBm available from 100 ohm differential: 4.47 mV peak a side
 .param atone=4.472e-3
 * cartesian rises at mode_on; the 20 MHz tone moves from in to in2 at move
-.param mode_on=80n move=230n
+.param mode_on=80n move=200n
 .param fwanted={flo+20e6} fleak={flo+40e6}
 
 xdut in_p in_n in2_p in2_n clk2x lo_reset cartesian c8_1 c8_0 c4_1 c4_0 c2_1 c2_0 c1_1 c1_0
@@ -76,7 +76,9 @@ cl_qn out_qn 0 1p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20p 310n 0 20p
+* leakage 30 to 80 ns, switch-on and the first input 80 to 200 ns, in2 from 15 ns
+* after the move, so that the first input's decay stays out of its 50 ns window
+tran 20p 265n 0 20p
 let supply = -i(vdd)
 wrdata cartesian.dat v(in_p) v(in_n) v(in2_p) v(in2_n) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(cartesian) supply
 .endc

@@ -75,6 +75,7 @@ cl_qn out_qn 0 1p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* 30 ns for the tias and the lo loop to settle, then 100 ns, whole periods of every tone
 tran 20p 130n 0 20p
 let supply = -i(vdd)
 wrdata conversion.dat v(in_p) v(in_n) v(out_ip) v(out_in) v(out_qp) v(out_qn) supply

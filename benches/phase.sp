@@ -71,6 +71,7 @@ cl_qn out_qn 0 1p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* 60 ns at code 0 for the start and the lo loop, then eight states of 30 ns
 tran 20p 270n 0 20p
 wrdata phase.dat v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc

@@ -76,6 +76,7 @@ foreach flo 420e6 480e6 580e6
   alter @vclk[pulse] = [ 0 $&supply 0 60p 60p $&high $&tclk ]
   alter @vsp[sin] = [ 0 $&amplitude $&ftone ]
   alter @vsn[sin] = [ 0 $&negative $&ftone ]
+  * two states a lo: code 0 fitted from 15 to 40 ns, |w| = 1 from 55 to 80 ns
   tran 20p 80n 0 20p
   wrdata s11_{$flo}.dat v(sp) v(sn) v(in_p) v(in_n)
   destroy all

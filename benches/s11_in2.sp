@@ -75,6 +75,7 @@ foreach flo 420e6 580e6
   alter @vclk[pulse] = [ 0 $&supply 0 60p 60p $&high $&tclk ]
   alter @vsp[sin] = [ 0 $&amplitude $&ftone ]
   alter @vsn[sin] = [ 0 $&negative $&ftone ]
+  * one state a lo: code 0 fitted from 15 to 40 ns
   tran 20p 40n 0 20p
   wrdata s11_in2_{$flo}.dat v(sp) v(sn) v(in2_p) v(in2_n)
   destroy all

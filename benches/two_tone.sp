@@ -70,6 +70,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 echo "level_dbm = $&level"
+* 30 ns to settle, then 400 ns, whole periods of the tones and their products
 tran 20p 430n 0 20p
 wrdata two_tone.dat v(src_p) v(src_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc

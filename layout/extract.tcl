@@ -10,8 +10,9 @@ extract path build/pex
 extract all
 
 # capacitance only; fingers merged into one device with m, which ngspice evaluates once
+# capacitors under 0.05 fF (155 of 473, 0.8 of 706 fF) cost run time and move no figure
 ext2spice lvs
-ext2spice cthresh 0
+ext2spice cthresh 0.05
 ext2spice merge conservative
 ext2spice -p build/pex -o build/pex/slice.spice
 

@@ -43,7 +43,7 @@ def tone(time, freq, start=0.0, stop=np.inf):
 
 def cartesian_record(folder, order=PLUS_J, second_gain=1.0, leak=0.01, switch_on_s=20e-9,
                      rise=True):
-    time = np.arange(int(round(310e-9 / STEP_S)) + 1) * STEP_S
+    time = np.arange(int(round(265e-9 / STEP_S)) + 1) * STEP_S
     wanted, leak_tone = LO_HZ + cartesian.WANTED_HZ, LO_HZ + cartesian.LEAK_HZ
     first = 2 * tone(time, wanted, stop=cartesian.MOVE_S)
     second = 2 * (tone(time, leak_tone, stop=cartesian.MOVE_S) + tone(time, wanted, start=cartesian.MOVE_S))
@@ -97,13 +97,13 @@ def test_switch_on_counts_windows_at_their_end(run_folder, capsys):
 
 
 def test_switch_on_fails_when_never_settled(run_folder):
-    cartesian_record(run_folder, switch_on_s=140e-9)
+    cartesian_record(run_folder, switch_on_s=110e-9)
     with pytest.raises(MeasureError, match="not settled"):
         cartesian.run()
 
 
 def test_switch_on_fails_when_the_path_stays_off(run_folder):
-    cartesian_record(run_folder, switch_on_s=175e-9)
+    cartesian_record(run_folder, switch_on_s=135e-9)
     with pytest.raises(MeasureError, match="does not switch on"):
         cartesian.run()
 

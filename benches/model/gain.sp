@@ -59,6 +59,7 @@ cl_qn out_qn 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
+* 30 ns to settle, then 50 ns, one period of the 20 MHz tone
 tran 20p 80n 0 20p
 wrdata gain.dat v(in_p) v(in_n) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc

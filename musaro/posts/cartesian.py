@@ -7,14 +7,14 @@ from musaro.waves import emit
 LO_HZ = 600e6
 WANTED_HZ = 20e6
 LEAK_HZ = 40e6
-# timing of the deck: cartesian rises at 80 ns, the wanted tone moves to in2 at 230 ns
+# timing of the deck: cartesian rises at 80 ns, the wanted tone moves to in2 at 200 ns
 MODE_ON_S = 80e-9
-MOVE_S = 230e-9
+MOVE_S = 200e-9
 # 50 ns holds one period of 20 MHz and two of 40 MHz
 SPAN_S = 50e-9
 LEAK_WINDOW_S = (30e-9, 80e-9)
 FIRST_WINDOW_S = (MOVE_S - SPAN_S, MOVE_S)
-SECOND_WINDOW_S = (MOVE_S + 30e-9, MOVE_S + 30e-9 + SPAN_S)
+SECOND_WINDOW_S = (MOVE_S + 15e-9, MOVE_S + 15e-9 + SPAN_S)
 STEP_S = 2.5e-9
 SETTLE_DB = 0.5
 # a switch-on must lift in2 at least this far above its leakage
