@@ -902,17 +902,40 @@ difference of the averages is vdd times the width difference (w0 + w2 - w1 - w3)
 1.8 mV at the OTA and no reference voltage is needed. While lo_reset is asserted, MN_hold ties balance to
 balance_mid, the output of a self-biased copy of the first inverter, and both averages are equalized.
 
-| Part | Size | Reason |
-|---|---|---|
-| C_clock_couple, R_clock_bias | 100 fF, 13 kohm | 1.5 ns, about 5x the inverter gate; 60 mV of clock ripple on balance |
-| R_sense (four), C_sense | 6 kohm, 0.4 pF | first pole; 0.2 mW from the lo lines |
-| R_average, C_average | 4 kohm, 35 fF | second pole with the pair's gate (0.35 pF) |
-| MP_input_i, MP_input_q | 100/1 um, weak inversion | 0.8 mV of pair offset at one sigma |
-| MN_load_q, MN_mirror_q | 5/3 um, 0.35 V overdrive | their share of the offset stays near 0.3 mV |
-| MP_tail, beta multiplier | 62 uA at tt | gm of 0.46 mS at tt |
-| C_integrator | 1.1 pF | 12% overshoot at 1.2 GHz, the loop's highest gain |
-| MN_hold | 6/0.15 um, 620 ohm | 0.7 ns with C_integrator |
-| R_equalize_delay, C_equalize_delay | 30 kohm, 0.84 pF | the OTA inputs stay equal for about 10 ns after lo_reset falls |
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Part
+     - Size
+     - Reason
+   * - C_clock_couple, R_clock_bias
+     - 100 fF, 13 kohm
+     - 1.5 ns with 5x the inverter's gate capacitance, and 60 mV of clock ripple on balance
+   * - R_sense (four), C_sense
+     - 6 kohm, 0.4 pF
+     - first pole; 0.2 mW from the lo lines
+   * - R_average, C_average
+     - 4 kohm, 35 fF
+     - second pole with the pair's gate (0.35 pF)
+   * - MP_input_i, MP_input_q
+     - 100/1 um, weak inversion
+     - 0.8 mV of pair offset at one sigma
+   * - MN_load_q, MN_mirror_q
+     - 5/3 um, 0.4 V overdrive
+     - their share of the offset stays near 0.4 mV
+   * - MP_tail, beta multiplier
+     - 62 uA at tt
+     - gm of 0.46 mS at tt
+   * - C_integrator
+     - 1.1 pF
+     - 12% overshoot at 1.2 GHz, the loop's highest gain
+   * - MN_hold
+     - 6/0.15 um, 620 ohm
+     - 0.7 ns with C_integrator
+   * - R_equalize_delay, C_equalize_delay
+     - 30 kohm, 0.84 pF
+     - the OTA inputs stay equal for about 10 ns after lo_reset falls
 
 A duty change of 1% at the inverter needs about 0.12 V of balance at 0.8 GHz and 0.08 V at 1.2 GHz, so the
 loop gain differs by 1.6 between the clock frequencies. The sky130 pfet's threshold near 1 V lets the pair's
@@ -925,39 +948,78 @@ lo_reset for the mid-range start and from t = 0 for the rail starts (``.ic`` on 
 over the first 100 ps), to within 0.1% of a period of the final width difference. The image is taken from
 the switches' conduction windows (a kit nfet_01v8_lvt of the mixer's size at vdd/2) over ten settled periods.
 
-| Corner, clk2x | settled at 48 / 50 / 52% | mid-range start | rail starts (four) | overshoot 48 to 52% | image at 48 / 52% |
-|---|---|---|---|---|---|
-| tt, 0.8 GHz | -0.01 / -0.00 / +0.04% | 24.0 ns | 58 to 74 ns | 0.8% | -55.2 / -58.5 dB |
-| tt, 1.2 GHz | -0.03 / +0.04 / +0.09% | 26.4 ns | 75 to 84 ns | 14.4% | -51.7 / -52.6 dB |
-| slow, 0.8 GHz | +0.01 / -0.00 / -0.04% | 24.1 ns | 69 to 81 ns | 0.6% | -44.3 / -50.0 dB |
-| slow, 1.2 GHz | -0.01 / +0.02 / +0.09% | 21.5 ns | 91 to 111 ns | 14.2% | -47.7 / -45.4 dB |
-| fast, 0.8 GHz | -0.06 / +0.02 / +0.08% | 23.9 ns | 28 to 59 ns | 0.9% | -57.4 / -56.9 dB |
-| fast, 1.2 GHz | -0.06 / +0.02 / +0.07% | 23.0 ns | 47 to 71 ns | 11.8% | -55.2 / -55.6 dB |
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 16 14 20
 
-The rail starts settle with the integrator at 0.11% of a period at worst (fast, 0.8 GHz, 52%), where balance
-sits 0.2 V from the OTA's own balance point. With ten fixed-seed mismatch samples at tt (0.8 GHz, 50%) the
+   * - Corner, clk2x
+     - settled at 48 / 50 / 52%
+     - mid-range start
+     - rail starts (four)
+     - overshoot 48 to 52%
+     - image at 48 / 52%
+   * - tt, 0.8 GHz
+     - -0.01 / -0.00 / +0.04%
+     - 24.0 ns
+     - 58 to 74 ns
+     - 0.8%
+     - -55.2 / -58.5 dB
+   * - tt, 1.2 GHz
+     - -0.03 / +0.04 / +0.09%
+     - 26.4 ns
+     - 75 to 84 ns
+     - 14.4%
+     - -51.7 / -52.6 dB
+   * - slow, 0.8 GHz
+     - +0.01 / -0.00 / -0.04%
+     - 24.1 ns
+     - 69 to 81 ns
+     - 0.6%
+     - -44.3 / -50.0 dB
+   * - slow, 1.2 GHz
+     - -0.01 / +0.02 / +0.09%
+     - 21.5 ns
+     - 91 to 111 ns
+     - 14.2%
+     - -47.7 / -45.4 dB
+   * - fast, 0.8 GHz
+     - -0.06 / +0.02 / +0.08%
+     - 23.9 ns
+     - 28 to 59 ns
+     - 0.9%
+     - -57.4 / -56.9 dB
+   * - fast, 1.2 GHz
+     - -0.06 / +0.02 / +0.07%
+     - 23.0 ns
+     - 47 to 71 ns
+     - 11.8%
+     - -55.2 / -55.6 dB
+
+The settled width difference reaches 0.11% of a period at worst, in the rail-start records at fast, 0.8 GHz
+and 52%, where balance sits about 0.2 V below the OTA's own balance point. The OTA's finite gain is the
+likely cause, which was not traced further. With ten fixed-seed mismatch samples at tt (0.8 GHz, 50%) the
 settled input of the integrator has a sigma of 0.95 mV (2.9 mV at 3 sigma), and the mid-range start settles
 in 4 to 39 ns, because the replica's own mismatch adds to the start error. The loop draws 77 uA at tt (51 uA
 at slow, 107 uA at fast), and the replica conducts only in reset. At 1.2 GHz and 50% the generator's power
 rises from 11.33 to 11.74 mW, the slowest lo edge from 53.0 to 53.4 ps, and lo_skew from 0.37 to 0.85 ps.
-A 200 ns record at 1.2 GHz costs 73.1 CPU-s against 68.7 CPU-s without the loop (tt, one run each, run side
-by side).
+A 200 ns record at 1.2 GHz costs 73.1 CPU-s against 68.7 CPU-s without the loop (tt, one signoff sim run of
+each, side by side), 6% more.
 
 Several failures were met on the way.
 
-- A first cut with a 40/1 um pair behind 25 kohm rang with 40 to 60% undershoot. The pair's gate capacitance
+- A first cut with a 40/1 um pair behind 25 kohm rang with about 50% undershoot. The pair's gate capacitance
   made the second filter section 9 ns slow. The filter resistors were cut to 6 and 4 kohm.
 - A symmetrical OTA gave the range but added about 3 ns of lag in its nMOS and pMOS mirrors, with 23%
   overshoot at 1.2 GHz and tt. The five-transistor OTA has one mirror pole, which touches only half the
   signal.
 - The coupling capacitor is charged with clk2x low at the operating point, so the gate's mean starts about
   0.75 V high and decays through R_clock_bias, and its charge lands on balance. A switch that precharged the
-  gate to balance_mid made it worse: the nMOS conducts harder on the low half-period and pumped the gate
-  upwards. It was removed, and the hold was made stronger with a replica of the first inverter's own size.
+  gate to balance_mid made it worse: the nMOS conducts harder on the low half-period and pumped balance up by
+  about 0.1 V. It was removed, and the hold was made stronger with a replica of the first inverter's own size.
 - The divider leaves reset with lo0 high, so an integrator that starts with the filters integrates a quarter
-  period of I before Q, and the loop undershot 0.6 to 0.9% after every mid-range start. The OTA inputs are
+  period of I before Q, and the loop undershot by 0.5 to 0.9% of a period after every mid-range start. The OTA inputs are
   now held equal through an RC delay from lo_reset until the coupling transient and the first periods have
-  passed, and the mid-range start settles in 21 to 26 ns instead of 34 to 55 ns.
+  passed, and the mid-range start settles in 21 to 26 ns instead of up to 42 ns (slow, 1.2 GHz).
 - With the equalizers on the retimed reset, a start from the vdd rail stalled: the gate never crossed the
   inverter's threshold, the retimed reset never released, and the equalized inputs held balance there for
   140 ns (slow, 1.2 GHz). The equalizers now follow lo_reset itself.
