@@ -1002,6 +1002,11 @@ settled input of the integrator has a sigma of 0.95 mV (2.9 mV at 3 sigma), and 
 in 4 to 39 ns, because the replica's own mismatch adds to the start error. The loop draws 77 uA at tt (51 uA
 at slow, 107 uA at fast), and the replica conducts only in reset. At 1.2 GHz and 50% the generator's power
 rises from 11.33 to 11.74 mW, the slowest lo edge from 53.0 to 53.4 ps, and lo_skew from 0.37 to 0.85 ps.
+The lo_phases bench as it stands (11.8 ns, lo_reset released at 2.1 ns) ends before the loop acts, because
+the integrator's inputs are held equal until about 12 ns. Its duty-end images therefore still show the
+divider without correction (33.3 dB at 51%, tt), its power rises by 3.3 to 4.2% over the corners and its
+slowest edge by 0.4 to 0.9 ps, and lo_skew reads 1.66, 2.12 and 1.40 ps at tt, slow and fast against 0.39,
+2.05 and 1.58 ps without the loop. lo_alignment still finds no misaligned start at tt.
 A 200 ns record at 1.2 GHz costs 73.1 CPU-s against 68.7 CPU-s without the loop (tt, one signoff sim run of
 each, side by side), 6% more.
 
