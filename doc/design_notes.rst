@@ -791,6 +791,21 @@ for all its fingers. layout/extract.tcl now writes mult = N beside M = N on ever
 kit's models only in their mismatch terms. In a scratch run of 60 mismatch samples at tt, a lone switch of
 6 fingers of 5 um spread its current by 3.1% with mult = 6 against 9.2% without it.
 
+Control node of the disabled LNTA
+---------------------------------
+
+With its header off, the second LNTA's CMFB output (cm_out, tied to its own cm_ctl in the column) had no
+driver. The supply ramp lifted it through C1, and it then discharged through the reference pair XMB1 and
+XMB2, whose gates sit on the shared vcm line (about 30 kohm Thevenin and 0.8 pF from the bias divider). The
+pair's channel and gate charge pulled vcm down by about 11 mV between 60 and 80 ns, and the first LNTA's
+common-mode loops, which take vcm as their reference, stalled there. Each LNTA now holds an nfet_01v8 of
+1/0.15 um (MN_hold) from cm_out to vss with its gate on header_gate. It is off in the enabled LNTA, and in
+the disabled one it holds cm_out and the trim gates at vss with no static current, because the header is
+off. In scratch runs of the startup bench (slow, schematic, ``--samples 0``), the start-up took 112.9 ns
+before the change and 101.5 ns after it, against 96.6 ns with the second input removed. The device is drawn
+in both halves of the slice beside the enable nMOS, with its gate taken over the first input's enable tie
+on metal2.
+
 CI time with the second input
 -----------------------------
 

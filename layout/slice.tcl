@@ -96,6 +96,7 @@ set hdr   [magic::gencell_makecell ${lib}pfet_01v8 w 4 l 0.15 nf 15 guard 0]
 # enable inverter gates are joined by a poly strip, contacted only below the nmos
 set enn   [magic::gencell_makecell ${lib}nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 0]
 set enp   [magic::gencell_makecell ${lib}pfet_01v8 w 2 l 0.15 nf 1 guard 0 topc 0 botc 0]
+set hold  [magic::gencell_makecell ${lib}nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
 
 # each input has a half of its own with its lnta and mixer rows;
 # two switch rows, each with a sel track pair above and below, set the height of a half
@@ -362,6 +363,20 @@ foreach n {"" 2} y0 [list 0 $half] xin [list [list $xrxp $xrxn] [list $xrx2p $xr
         rect metal2 [expr {$xen - 0.25}] 5.57 [expr {$xen + 0.25}] 5.97
         via2 $xen 5.77
     }
+
+    # cm_out hold beside the enable nmos: drain to the cm_out line, source on the vss track,
+    # gate over to header_gate on metal2 to pass the first input's enable tie
+    set xhold 18.3
+    place $hold x${n}mn_hold $xhold 6.6
+    via1 [expr {$xhold + 0.22}] 6.6
+    track [expr {$xhold + 0.05}] [expr {$xen - 0.4}] 6.6 0.4
+    rect metal1 17.42 6.0 [expr {$xhold - 0.105}] 6.3
+    via1 17.55 6.15
+    rect metal2 17.32 5.96 17.78 6.34
+    via2 17.55 6.15
+    via1 $xhold 7.3
+    via1 [expr {$xen + 0.22}] 7.3
+    rect metal2 [expr {$xhold - 0.25}] 7.1 [expr {$xen + 0.4}] 7.5
 
     # lnta taps on the vertical lines
     via2 $xvss 2.6

@@ -149,3 +149,11 @@ C {devices/lab_pin.sym} 1080 -500 0 0 {name=l79 lab=enable}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1120 -500 0 1 {name=l81 lab=vdd}
 T {static, small} 1040 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=MN_hold L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -530 0 1 {name=l82 lab=cm_out}
+C {devices/lab_pin.sym} 1480 -500 0 0 {name=l83 lab=header_gate}
+C {devices/lab_pin.sym} 1520 -470 0 1 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 1520 -500 0 1 {name=l85 lab=vss}
+T {holds cm_out and the trim gates at vss
+while the header is off, so the floating
+node never draws on vcm; off when enabled} 1440 -450 0 0 0.2 0.2 {}

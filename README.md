@@ -112,7 +112,7 @@ each corner (51% at tt and slow, 49% at fast), and at slow it clears 20 dB by on
 phase widths at 51% leave the model's image 27.2 dB down there.
 
 The drawn slice (signoff/slice.toml) has no error in the PDK's KLayout deck or in Magic's full rules, and
-matches its schematic in netgen (70 devices and 32 ports). Its extraction carries 706 fF of wiring
+matches its schematic in netgen (72 devices and 32 ports). Its extraction carries 708 fF of wiring
 capacitance. Its own slice_gm row is met, but is held open on signoff/pending because its bench still holds
 the LO generator, both TIAs, a decoder and the bias, which are not drawn yet, so the same row in
 signoff/musaro.toml stands in. The verdict of both configurations is SIGNOFF OPEN: every failing item is on
