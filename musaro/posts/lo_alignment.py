@@ -16,6 +16,10 @@ RESET_WINDOW_PS = (-70.0, 10.0)
 TRIALS = 8
 COPIES = ("a", "b")
 
+# the bisection brackets the decision point to 300 ps / 2**8
+DECISION_COLUMNS = ("step", "commanded_s", "released_s", "clocked_s", "started_s")
+RESOLUTION_PS = 2.0
+
 
 def load():
     if not os.environ.get("SIGNOFF_DIR"):
@@ -26,6 +30,54 @@ def load():
     names += [f"v(lo_reset_{copy})" for copy in COPIES]
     names += [f"v(lo{index}_{copy})" for copy in COPIES for index in range(4)]
     return {name: vector(vectors, name, path) for name in names}
+
+
+def load_decision():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise WaveError("SIGNOFF_DIR is not set")
+    path = Path(os.environ["SIGNOFF_DIR"]) / "lo_alignment_decision.txt"
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in lines if line.strip()]
+    if not lines or tuple(lines[0]) != DECISION_COLUMNS:
+        raise WaveError(f"{path}: the header is not {' '.join(DECISION_COLUMNS)}")
+    try:
+        rows = np.array([[float(value) for value in line] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(DECISION_COLUMNS):
+        raise WaveError(f"{path}: every row must hold {len(DECISION_COLUMNS)} numbers")
+    return rows
+
+
+def decision_point(rows, clock_period):
+    """Release offset (s) from the clk2x edge at which the start moves to the next clk2x cycle.
+
+    rows hold the step, commanded offset, release, clk2x edge and start times
+    of each run; steps 0 and 1 are the early and late ends of the bisection.
+    Returns the decision point and the width of the bracket around it.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(DECISION_COLUMNS) or len(rows) < 3:
+        raise lo.LoError("the decision search needs both ends and at least one halving")
+    if not np.all(np.isfinite(rows)):
+        raise lo.LoError("a decision run has no release, edge or start (a failed measure)")
+    if not np.array_equal(rows[:, 0], np.arange(len(rows))):
+        raise lo.LoError("the decision runs are not numbered 0, 1, 2 ...")
+    offsets = rows[:, 2] - rows[:, 3]
+    delays = rows[:, 4] - rows[:, 3]
+    shift = delays[1] - delays[0]
+    if abs(shift - clock_period) > 0.1 * clock_period:
+        raise lo.LoError(f"the ends start {shift * 1e12:.1f} ps apart, one clk2x period "
+                         f"({clock_period * 1e12:.1f} ps) expected")
+    late = delays > (delays[0] + delays[1]) / 2
+    if np.max(offsets[~late]) >= np.min(offsets[late]):
+        raise lo.LoError("a release took an earlier clk2x edge than an earlier release did")
+    early_edge = np.max(offsets[~late])
+    late_edge = np.min(offsets[late])
+    return (early_edge + late_edge) / 2, late_edge - early_edge
 
 
 def edge_offset(time, edges, period):
@@ -78,11 +130,24 @@ def measure(run):
     print(f"stated window {RESET_WINDOW_PS[0]:+.0f} to {RESET_WINDOW_PS[1]:+.0f} ps")
     emit("misaligned_starts", misaligned)
     emit("window_trials", inside)
+    return clock_period
+
+
+def decision(rows, clock_period):
+    point, bracket = decision_point(rows, clock_period)
+    point_ps = point * 1e12
+    if bracket * 1e12 > RESOLUTION_PS:
+        raise lo.LoError(f"the decision point is bracketed to {bracket * 1e12:.2f} ps, "
+                         f"{RESOLUTION_PS} ps needed")
+    emit("decision_ps", point_ps)
+    emit("decision_margin_early_ps", point_ps - RESET_WINDOW_PS[0])
+    emit("decision_margin_late_ps", RESET_WINDOW_PS[1] - point_ps)
 
 
 def main():
     try:
-        measure(load())
+        clock_period = measure(load())
+        decision(load_decision(), clock_period)
     except (WaveError, lo.LoError) as error:
         print(f"lo_alignment: {error}", file=sys.stderr)
         sys.exit(1)
