@@ -70,6 +70,10 @@ ngspice traps met
   the slice bench defines ``mixer`` twice, once inside the slice and once as a listed cell, so the fourteen
   load mixers of that bench are separate instances. ``m`` on the TIA, defined once, scales every device
   inside it exactly (input impedance 28.17 and 422.54 ohm at 20 MHz for m = 1 and 1/15, tt, schematic).
+- A vector made by ``let`` belongs to the plot that is current, and every ``tran`` opens a new plot, so a
+  loop of transients loses its bookkeeping vectors after the first pass. The lo_alignment bench keeps its
+  bisection state in shell variables (``set early = "$&offset"``) and sends its ``meas`` output to
+  /dev/null.
 
 Noise estimate against the input capacitors
 -------------------------------------------
@@ -889,3 +893,184 @@ Two-tone record
   explain it. The cause was not traced. The record prints the lower of the two IIP3 figures.
 - A run with ``reltol=1e-4`` at -40 dBm raised the floor to -112 dBm and took 938 CPU-s. It neither confirms
   nor refutes the figures at the default tolerance, which I and Q confirm to 0.3 dB.
+
+LO skew under mismatch
+----------------------
+
+Thirty fixed-seed mismatch samples spread the lo_skew figure to 0.56 to 5.08 ps at tt (2 samples over the
+4.2 ps of the row) and to 1.04 to 8.71 ps at ss, 85 C and 1.71 V (14 samples over), against 0.39 and 2.64 ps
+without mismatch (lo_phases bench, ``signoff sim`` with a scratch row of 30 samples, schematic).
+
+The kit varies only the threshold under mismatch. Its sigma is 5.86 mV um / sqrt(WL) for pfet_01v8, and
+3.36 mV um / sqrt(WL) for nfet_01v8 times three geometry factors that reach 4.2 at 0.42/0.15 um, so a minimum
+keeper nMOS draws 55 mV. To find the devices that matter, a scratch copy of the netlist put a source in
+series with every gate, and one deck stepped each by 10 mV in turn (90 transients at ss, 85 C, 1.71 V). Each
+phase's edge shift was scaled by the device's own sigma and summed in squares, which gave 1.9 to 2.2 ps a
+phase against 2.1 to 2.6 ps from the samples. Three devices in the rising path of each phase set most of it:
+the latch's output pMOS (2.2 um, 1.2 ps a sigma), the AND gate's rise-input nMOS (3 um, 1.1 ps) and the weak
+first-stage pMOS (16 um, 0.6 ps). The clock buffers added 0.4 to 0.5 ps a device in the pattern of a duty
+error, which moves lo1 and lo3 against lo0 and lo2.
+
+The rising path was made fast and its devices large, and the devices that delay the rise on purpose were
+made long instead of narrow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Devices (both latches, all four gates)
+     - before (W/L um)
+     - after (W/L um)
+   * - latch output pMOS, nMOS
+     - 2.2, 1.5
+     - 10, 5
+   * - latch pass gates
+     - 2
+     - 4.5
+   * - latch keepers
+     - 0.42/0.15
+     - 0.42/0.3
+   * - latch data nor (nMOS a, b, pMOS a, b)
+     - 1.1, 1, 2.9, 3
+     - 2.2, 2, 5.8, 6
+   * - latch data nand nMOS (master, slave)
+     - 2, 2
+     - 4.1, 4.05
+   * - latch data nand pMOS
+     - 2
+     - 4
+   * - AND gate nMOS, fall-input pMOS
+     - 3, 3
+     - 10, 10
+   * - first driver stage nMOS, pMOS
+     - 19, 16
+     - 40, 32/0.26
+   * - clock stage nMOS, pMOS
+     - 3, 6
+     - 6, 6.7
+   * - clock_bar stage nMOS, pMOS
+     - 3, 6
+     - 10, 10
+
+A 32 um first-stage pMOS at L 0.15 made the next phase rise 37 ps (tt) and 71 ps (slow) before the last one
+fell at vdd/2, against the lo_overlap row. At L 0.22 the slow corner still overlapped by 19 ps. At L 0.26
+the pMOS keeps the old gap with 2.0 mV of sigma against 3.8 mV. The nand's nMOS is critical in the same way
+as the nor's was (see "LO skew at ss, 85 C and 1.71 V"): 4.4 um in both latches moved the skew of lo2
+against lo0 by 4 ps at ss, -20 C, so each latch has its own width.
+
+After the resizing, the sensitivity run gives 1.24 to 1.41 ps a phase at ss, 85 C, 1.71 V. The largest
+terms left are the clock_middle nMOS (0.6 to 0.7 ps) and the input inverter's nMOS (0.4 ps), both in the duty
+pattern, then the latch output pMOS, the first-stage pMOS and the AND gate nMOS (0.3 to 0.46 ps each).
+Widening or lengthening clock_middle moved the duty by 10 ps or more and widened its drift over temperature
+(next entry), so it stays at 1.5/3 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - lo_skew, 30 samples, schematic
+     - before
+     - after
+   * - tt
+     - 0.56 to 5.08 ps, 2 over 4.2 ps
+     - 0.70 to 3.11 ps, none over
+   * - ss, 85 C, 1.71 V
+     - 1.04 to 8.71 ps, 14 over
+     - 0.73 to 3.91 ps, none over
+   * - tt, slow, fast without mismatch
+     - 0.39, 2.05, 1.58 ps
+     - 1.19, 1.80, 1.25 ps
+   * - worst of the twelve supply and temperature ends
+     - 2.64 ps (slow, 85 C, 1.71 V)
+     - 2.06 ps (tt, -20 C, 1.89 V)
+
+The generator draws 12.87 mW at tt against 11.30 mW before (9.75 to 11.18 mW at slow, 13.95 to 15.69 mW at
+fast, both banks in place with the second idle, clk2x at 1.2 GHz). The ss, 85 C, 1.71 V samples keep 0.29 ps
+to the row, so the skew of a sample there is still a close pass.
+
+Clock duty over temperature
+---------------------------
+
+With the divider resized, the duty part of the skew (lo1 and lo3 against lo0 and lo2) read +3.6 ps at ss,
+-20 C and -1.0 ps at ss, 85 C (1.71 V, schematic). The first clock inverter, which the width-balance loop
+will drive, passes its pMOS-to-nMOS drift with temperature to both clock phases, and the stages after it
+either add to that drift or cancel part of it. Width sweeps in one deck showed that the clock_middle and
+pass-gate sizes move the duty by up to 12 ps and widen the drift, while a stronger clock_bar stage narrows
+it: with MN_clock_bar and MP_clock_bar at 10 um the drift from -20 to 85 C fell from 4.4 to about 2.2 ps,
+and MP_clock at 6.7 um centres it. The width-balance loop removes the duty part that is left, since a duty
+error makes the I and Q widths unequal.
+
+Dead time at the conduction level
+---------------------------------
+
+No mixer switch conducts at vdd/2, so the lo_overlap row says little about the switches. The conduction
+level is the gate voltage at which one mixer switch (nfet_01v8_lvt, 10 um, nf 2, L 0.15, channel at vcm)
+reaches 10% of its conductance with its gate at vdd, found by a .dc sweep of that device at the same corner.
+It is 1.591 V at tt, 1.584 V at slow and 1.579 V at fast, and 1.462 V (fast, 85 C, 1.71 V) to 1.712 V (slow,
+-20 C, 1.89 V) at the supply and temperature ends. The measurement is ``conduction_level`` and ``dead_time``
+in musaro/switching.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - at the conduction level, schematic
+     - before
+     - after
+   * - overlap, every corner, end and sample
+     - 0 ps
+     - 0 ps
+   * - dead time at tt, slow, fast
+     - 78.2, 89.6, 70.7 ps
+     - 79.7, 88.7, 70.8 ps
+   * - dead time at the twelve ends
+     -
+     - 59.4 ps (fast, -20 C, 1.89 V) to 97.7 ps (slow, 85 C, 1.71 V)
+   * - dead time, 30 samples at tt and at ss, 85 C, 1.71 V
+     -
+     - 77.6 to 83.1 ps and 95.3 to 103.7 ps
+
+The dead time was not shortened. It is the gap at vdd/2 plus the parts of one falling and one rising edge
+between vdd/2 and the conduction level, about 88 to 93% of the swing. The first of these is held up by the
+lo_overlap row at the coldest slow end, where the gap is least (4.5 ps at ss, -20 C, 1.89 V, and 9.0 ps at
+the slow corner, against 13.2 ps before). Every faster rise that was tried (the first-stage pMOS at L 0.15
+and 0.22) cut the dead time to 20 to 63 ps and overlapped at vdd/2 by 19 to 71 ps at slow. The edge parts
+are set by the output stage, whose rise (53 ps from 10 to 90% at tt) is slower than its fall (45 ps) in spite
+of the 3:1 pMOS, so a shorter dead time needs a stronger pull-up there, at the cost of LO power.
+
+Decision point of the lo_reset retiming flop
+--------------------------------------------
+
+The lo_alignment bench releases lo_reset at eight fixed points of a clk2x period, so it saw nothing between
++10 and +51 ps or between -137 and -70 ps, at the very edges of the lo_reset window. It now also bisects
+the release of one generator against the third clk2x rising edge at the pins: the two ends (-200 and +100 ps)
+and eight halvings, each a 5.2 ns transient, bracket to 1.2 ps the release at which the first lo1 rise moves
+one clk2x period later. The post script prints this decision point and its distance to each edge of the
+window, and fails unless the two ends start one clk2x period apart and every run falls on the side of the
+bracket that its release implies.
+
+The first bisection of the resized generator put the decision point at +3.5 ps at tt and +9.4 ps at fast,
+0.6 ps inside the window's late edge (schematic). The stronger clock stages reach the retiming flop later
+than before, while the lo_reset input inverter was unchanged. Its pMOS, which releases the flop's data,
+went from 2 to 1.4 um. The decision point then moves as the clock does, but about 1.5 times as far over the
+corners as a narrower pMOS (1.2 um) or a longer one (2/0.3 um) would give, which reach -68 and -120 ps at
+slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - lo_alignment decision_ps, schematic
+     - decision
+     - to -70 ps
+     - to +10 ps
+   * - tt, slow, fast
+     - -20.0, -48.1, -9.4 ps
+     - 50.0, 21.9, 60.6 ps
+     - 30.0, 58.1, 19.4 ps
+   * - twelve supply and temperature ends
+     - -48.1 to -9.4 ps
+     - at least 21.9 ps
+     - at least 19.4 ps
+
+The ends are bounded by the corners themselves (ss, -20 C, 1.71 V and ff, 85 C, 1.89 V).

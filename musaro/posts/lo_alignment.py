@@ -8,9 +8,9 @@ from musaro import lo
 from musaro.waves import WaveError, emit, read_wrdata, vector
 
 # lo_reset setup and hold against the clk2x rising edge at the pins, in ps
-# (release minus edge): release sweeps put the retiming flop's decision point
-# between -48 ps (ss, -20 C) and -11 ps (ff, 85 C), and 20 ps is added on
-# each side for mismatch and slower logic edges
+# (release minus edge): the retiming flop decides between -48 ps (ss, -20 C,
+# 1.71 V) and -9 ps (ff, 85 C, 1.89 V), and about 20 ps is added on each side
+# for mismatch and slower logic edges
 RESET_WINDOW_PS = (-70.0, 10.0)
 
 TRIALS = 8
