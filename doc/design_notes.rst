@@ -1052,9 +1052,8 @@ bracket that its release implies.
 The first bisection of the resized generator put the decision point at +3.5 ps at tt and +9.4 ps at fast,
 0.6 ps inside the window's late edge (schematic). The stronger clock stages reach the retiming flop later
 than before, while the lo_reset input inverter was unchanged. Its pMOS, which releases the flop's data,
-went from 2 to 1.4 um. The decision point then moves as the clock does, but about 1.5 times as far over the
-corners as a narrower pMOS (1.2 um) or a longer one (2/0.3 um) would give, which reach -68 and -120 ps at
-slow.
+went from 2 to 1.4 um, which moves the decision point 19 to 33 ps earlier over the corners. A narrower
+(1.2 um) or longer (2/0.3 um) pMOS moves it further but spreads it more, to -68 and -120 ps at slow.
 
 .. list-table::
    :header-rows: 1
