@@ -1072,4 +1072,6 @@ went from 2 to 1.4 um, which moves the decision point 19 to 33 ps earlier over t
      - at least 21.9 ps
      - at least 19.4 ps
 
-The ends are bounded by the corners themselves (ss, -20 C, 1.71 V and ff, 85 C, 1.89 V).
+The ends are bounded by the corners themselves (ss, -20 C, 1.71 V and ff, 85 C, 1.89 V), and every run
+still reads 0 misaligned starts. The bisection adds ten short transients to each run, which now takes 58 to
+252 CPU-s (26 CPU-minutes for the 15 runs of both rows, against 10 in the CI run of commit 056fd0f).
