@@ -954,7 +954,8 @@ made long instead of narrow.
 
 A 32 um first-stage pMOS at L 0.15 made the next phase rise 37 ps (tt) and 71 ps (slow) before the last one
 fell at vdd/2, against the lo_overlap row. At L 0.22 the slow corner still overlapped by 19 ps. At L 0.26
-the pMOS keeps the old gap with 2.0 mV of sigma against 3.8 mV. The nand's nMOS is critical in the same way
+the slow corner keeps 9.0 ps of gap at vdd/2 (13.2 ps before), and the pMOS draws 2.0 mV of sigma against
+3.8 mV. The nand's nMOS is critical in the same way
 as the nor's was (see "LO skew at ss, 85 C and 1.71 V"): 4.4 um in both latches moved the skew of lo2
 against lo0 by 4 ps at ss, -20 C, so each latch has its own width.
 
@@ -995,8 +996,8 @@ With the divider resized, the duty part of the skew (lo1 and lo3 against lo0 and
 -20 C and -1.0 ps at ss, 85 C (1.71 V, schematic). The first clock inverter, which the width-balance loop
 will drive, passes its pMOS-to-nMOS drift with temperature to both clock phases, and the stages after it
 either add to that drift or cancel part of it. Width sweeps in one deck showed that the clock_middle and
-pass-gate sizes move the duty by up to 12 ps and widen the drift, while a stronger clock_bar stage narrows
-it: with MN_clock_bar and MP_clock_bar at 10 um the drift from -20 to 85 C fell from 4.4 to about 2.2 ps,
+pass-gate sizes move the duty by 10 to 20 ps and widen the drift, while a stronger clock_bar stage narrows
+it: with MN_clock_bar and MP_clock_bar at 10 um the drift from -20 to 85 C fell from 4.6 to about 2.2 ps,
 and MP_clock at 6.7 um centres it. The width-balance loop removes the duty part that is left, since a duty
 error makes the I and Q widths unequal.
 
@@ -1017,9 +1018,9 @@ in musaro/switching.py.
    * - at the conduction level, schematic
      - before
      - after
-   * - overlap, every corner, end and sample
-     - 0 ps
-     - 0 ps
+   * - overlap
+     - 0 ps at the corners and samples
+     - 0 ps at the corners, ends and samples
    * - dead time at tt, slow, fast
      - 78.2, 89.6, 70.7 ps
      - 79.7, 88.7, 70.8 ps
