@@ -1,4 +1,4 @@
-lo_phases: LO generator phases, overlap, skew, edges and power at 1.2 GHz clk2x
+lo_phases: LO generator phases, overlap, dead time, skew, edges, power and width balance at 1.2 GHz clk2x
 
 .param fclk=1.2g period={1/fclk} edge=60p duty=0.5
 .param release=2.1n
@@ -39,22 +39,25 @@ xload1_c lo1_c channel switch_load
 xload2_c lo2_c channel switch_load
 xload3_c lo3_c channel switch_load
 
+* one mixer switch alone for the conduction level, drain 1 mV above vcm, gate swept
+* over the top half of the supply, below which it is off
+xprobe probe_drain probe_gate channel 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+vsweep sweep 0 0
+bprobe probe_gate 0 v=v(vdd_lo)*v(sweep)
+vprobe_drain probe_drain channel 1m
+
 .options klu
-.save v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+.save v(clk2x) v(lo_reset) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo) v(probe_gate) i(vprobe_drain)
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 5p 11.8n 0 20p
-wrdata lo_phases_50.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
-alterparam duty=0.49
-reset
-tran 5p 11.8n 0 20p
-wrdata lo_phases_49.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
-alterparam duty=0.51
-reset
-tran 5p 11.8n 0 20p
-wrdata lo_phases_51.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+dc vsweep 0.5 1 0.01
+wrdata lo_phases_conduction.dat v(probe_gate) v(vdd_lo) i(vprobe_drain)
+* release, the 30 ns that the loop may take from mid-range, then five LO periods
+tran 5p 40.6n 0 20p
+wrdata lo_phases_50.dat v(clk2x) v(lo_reset) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
 .endc
 
 .end

@@ -55,6 +55,7 @@ cl_qn out_qn 0 1p
 
 .options klu
 .save v(vdd) v(xdut.xcore.vcm) v(out_ip) v(out_in) v(out_qp) v(out_qn)
++ v(xdut.xcore.lo0) v(xdut.xcore.lo1) v(xdut.xcore.lo2) v(xdut.xcore.lo3)
 + v(xdut.xcore.xs1.lnta_p) v(xdut.xcore.xs1.lnta_n)
 + v(xdut.xcore.xs2.lnta_p) v(xdut.xcore.xs2.lnta_n)
 + v(xdut.xcore.xs3.lnta_p) v(xdut.xcore.xs3.lnta_n)
@@ -114,6 +115,6 @@ let lnta12 = (v(xdut.xcore.xs12.lnta_p) + v(xdut.xcore.xs12.lnta_n)) / 2
 let lnta13 = (v(xdut.xcore.xs13.lnta_p) + v(xdut.xcore.xs13.lnta_n)) / 2
 let lnta14 = (v(xdut.xcore.xs14.lnta_p) + v(xdut.xcore.xs14.lnta_n)) / 2
 let lnta15 = (v(xdut.xcore.xs15.lnta_p) + v(xdut.xcore.xs15.lnta_n)) / 2
-wrdata startup.dat v(vdd) vcm tia_i tia_q lnta1 lnta2 lnta3 lnta4 lnta5 lnta6 lnta7 lnta8 lnta9 lnta10 lnta11 lnta12 lnta13 lnta14 lnta15
+wrdata startup.dat v(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo1) v(xdut.xcore.lo2) v(xdut.xcore.lo3) vcm tia_i tia_q lnta1 lnta2 lnta3 lnta4 lnta5 lnta6 lnta7 lnta8 lnta9 lnta10 lnta11 lnta12 lnta13 lnta14 lnta15
 .endc
 .end

@@ -270,3 +270,214 @@ def start_offset(t, phases_a, phases_b, level, period, t_start, t_stop):
     if offsets.size != 1:
         raise LoError(f"copy b is not locked to copy a (quarter offsets {offsets.tolist()})")
     return int(offsets[0])
+
+
+# conduction of the mixer switch
+
+# a switch below this share of its on conductance counts as off
+OFF_SHARE = 1e-3
+
+def conduction_curve(gate_v, current, vdd):
+    """Switch conductance against gate voltage, normalised to its value with the gate at vdd.
+
+    The sweep must rise monotonically, start where the switch is off and end
+    at vdd; the current is that of a small fixed drain offset, so it is
+    proportional to the conductance.
+    """
+    gate = _signal("gate_v", gate_v)
+    conductance = np.abs(_signal("current", current, len(gate)))
+    if np.any(np.diff(gate) <= 0):
+        raise LoError("gate sweep does not rise monotonically")
+    if abs(gate[-1] - vdd) > 1e-3 * vdd:
+        raise LoError(f"gate sweep ends at {gate[-1]:g} V, not at vdd ({vdd:g} V)")
+    if not conductance[-1] > 0:
+        raise LoError("the switch does not conduct with its gate at vdd")
+    share = conductance / conductance[-1]
+    if share[0] > OFF_SHARE:
+        raise LoError(f"the switch already conducts {share[0]:.3g} of its on value at {gate[0]:g} V, "
+                      "where the sweep starts")
+    return gate, share
+
+
+def conduction_level(gate_v, share, fraction=0.1):
+    """Lowest gate voltage at which the normalised conductance reaches fraction."""
+    gate = _signal("gate_v", gate_v)
+    share = _signal("share", share, len(gate))
+    if share[0] >= fraction:
+        raise LoError(f"the switch conducts {share[0]:.3g} of its on value with its gate at {gate[0]:g} V")
+    index = int(np.argmax(share >= fraction))
+    if share[index] < fraction:
+        raise LoError(f"the switch never reaches {fraction:g} of its on value")
+    g0, g1 = share[index - 1], share[index]
+    v0, v1 = gate[index - 1], gate[index]
+    return float(v0 + (v1 - v0) * (fraction - g0) / (g1 - g0))
+
+
+def conduction_windows(t, phases, gate_v, share, period, t_start, t_stop):
+    """Complex fundamental of each switch's conductance over whole LO periods.
+
+    Each gate waveform is turned into conductance through the swept curve,
+    which holds its end value beyond the sweep.
+    """
+    t = _time(t)
+    phases = _phases(t, phases)
+    gate = _signal("gate_v", gate_v)
+    share = _signal("share", share, len(gate))
+    start, stop = whole_periods(t_start, t_stop, period)
+    _window(t, start, stop)
+    grid = start + (np.arange(round((stop - start) / period * 2000)) + 0.5) * period / 2000
+    rotation = np.exp(-2j * np.pi * grid / period)
+    return np.array([np.mean(np.interp(np.interp(grid, t, phase), gate, share) * rotation)
+                     for phase in phases])
+
+
+def image_db(windows):
+    """Image over wanted of I + jQ in dB, I from lo0 against lo2 and Q from lo1 against lo3."""
+    windows = np.asarray(windows)
+    if windows.shape != (4,) or not np.all(np.isfinite(windows)):
+        raise LoError(f"expected four finite phase windows, got {windows!r}")
+    if not np.all(np.abs(windows) > 0):
+        raise LoError("a phase window has no fundamental")
+    i_channel = np.conj(windows[0] - windows[2])
+    q_channel = np.conj(windows[1] - windows[3])
+    upper = abs(i_channel + 1j * q_channel)
+    lower = abs(np.conj(i_channel) + 1j * np.conj(q_channel))
+    wanted, image = max(upper, lower), min(upper, lower)
+    if not wanted > 0:
+        raise LoError("the phase windows give no wanted sideband")
+    # an exact quadrature leaves no image at all; report it 300 dB down
+    return float(20 * np.log10(max(image / wanted, 1e-15)))
+
+
+def dead_time(t, phases, level, period, t_start, t_stop):
+    """Longest stretch inside whole periods where no phase is above level, 0 if none.
+
+    Gaps cut by the window's ends are left out; every handover appears whole
+    in the other periods.
+    """
+    t = _time(t)
+    phases = _phases(t, phases)
+    start, stop = whole_periods(t_start, t_stop, period)
+    _window(t, start, stop)
+    intervals = np.concatenate([high_intervals(t, phase, level, start, stop) for phase in phases])
+    if intervals.shape[0] == 0:
+        raise LoError(f"no phase rises above {level:g} V in the window")
+    intervals = intervals[np.argsort(intervals[:, 0])]
+    covered = np.maximum.accumulate(intervals[:, 1])
+    gaps = intervals[1:, 0] - covered[:-1]
+    return float(max(gaps.max(initial=0.0), 0.0))
+
+
+# width balance
+
+# a slot's last pulse, lo3's, may run this many periods past the slot's start
+SLOT_REACH = 1.25
+
+def period_widths(t, phases, level, period, anchor, t_start, t_stop):
+    """Each phase's width in every LO period, as fractions of a period.
+
+    Periods are slots of one period that open an eighth of a period before
+    anchor plus a whole number of periods, where anchor is a settled rise of
+    lo0, so that each slot holds one rise of every phase. Returns the slot
+    starts and an (n, 4) array whose rows are NaN where a phase does not
+    rise exactly once in the slot or its pulse does not end before the next.
+    Only slots whose pulses can end inside the window are returned.
+    """
+    t = _time(t)
+    phases = _phases(t, phases)
+    _window(t, t_start, t_stop)
+    if not period > 0:
+        raise LoError(f"period must be positive, got {period!r}")
+    first = anchor - period / 8 - math.floor((anchor - period / 8 - t_start) / period) * period
+    count = math.floor(((t_stop - first) / period - SLOT_REACH) * (1 + 1e-9)) + 1
+    if count < 1:
+        raise LoError(f"{t_stop - t_start:g} s holds no LO period slot")
+    starts = first + period * np.arange(count)
+    widths = np.full((count, 4), np.nan)
+    for index, phase in enumerate(phases):
+        rises = crossings(t, phase, level, 1)
+        falls = crossings(t, phase, level, -1)
+        slot = np.floor((rises - first) / period).astype(int)
+        for number in range(count):
+            inside = rises[slot == number]
+            if inside.size != 1:
+                continue
+            later = falls[falls > inside[0]]
+            following = rises[rises > inside[0]]
+            if later.size and (following.size == 0 or later[0] < following[0]):
+                widths[number, index] = (later[0] - inside[0]) / period
+    return starts, widths
+
+
+def width_difference(widths):
+    """(w0 + w2 - w1 - w3) / 2 of each row of four widths."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.ndim != 2 or widths.shape[1] != 4:
+        raise LoError(f"expected rows of four widths, got shape {widths.shape}")
+    return (widths[:, 0] + widths[:, 2] - widths[:, 1] - widths[:, 3]) / 2
+
+
+def in_window(starts, period, t_start, t_stop):
+    """Which slots, with their pulses, lie inside the window."""
+    margin = 1e-6 * period
+    return (np.asarray(starts) >= t_start - margin) & (np.asarray(starts) + SLOT_REACH * period <= t_stop + margin)
+
+
+def settled_value(starts, values, period, t_start, t_stop):
+    """Mean of the per-period values whose slots and pulses lie wholly inside the window."""
+    starts = np.asarray(starts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if starts.shape != values.shape or starts.ndim != 1:
+        raise LoError("slot starts and values differ in shape")
+    inside = in_window(starts, period, t_start, t_stop)
+    if not np.any(inside):
+        raise LoError(f"no whole LO period between {t_start:g} and {t_stop:g} s")
+    if np.any(np.isnan(values[inside])):
+        raise LoError(f"a phase misses a pulse in the settled window from {t_start:g} s")
+    return float(np.mean(values[inside]))
+
+
+def settling_time(starts, values, final, tolerance, period, t_ref, t_stop):
+    """From t_ref until the per-period values enter and stay within tolerance of final.
+
+    A period counts as outside the band when its value is off or missing;
+    the result is the end of the last such slot before t_stop, and 0 when
+    every slot after t_ref is inside. Fails when the last slot is outside.
+    """
+    starts = np.asarray(starts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if starts.shape != values.shape or starts.ndim != 1:
+        raise LoError("slot starts and values differ in shape")
+    if not tolerance > 0:
+        raise LoError(f"tolerance must be positive, got {tolerance!r}")
+    chosen = in_window(starts, period, -np.inf, t_stop) & (starts + period > t_ref)
+    if not np.any(chosen):
+        raise LoError(f"no LO period between {t_ref:g} and {t_stop:g} s")
+    starts, values = starts[chosen], values[chosen]
+    outside = ~(np.abs(values - final) <= tolerance)
+    if outside[-1]:
+        raise LoError(f"the last period before {t_stop:g} s is {values[-1] - final:+.3g} from the settled value "
+                      f"(tolerance {tolerance:g}); it has not settled")
+    if not np.any(outside):
+        return 0.0
+    return float(starts[np.flatnonzero(outside)[-1]] + period - t_ref)
+
+
+def overshoot(values, before, after):
+    """Largest excursion beyond the value after a step, against the step's own direction, over the step.
+
+    The step is the largest departure from the value before it, with its
+    sign, and only the values after that peak count, so that a period caught
+    halfway through the step is not read as overshoot. values are the
+    per-period values from the step on.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or np.any(np.isnan(values)):
+        raise LoError("the record after the step has a missing period or fewer than two")
+    departure = values - before
+    peak = int(np.argmax(np.abs(departure)))
+    step = departure[peak]
+    if step == 0:
+        raise LoError("the step moved nothing")
+    excursion = np.max(-(values[peak:] - after) * np.sign(step))
+    return float(max(excursion, 0.0) / abs(step))

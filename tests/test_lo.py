@@ -242,17 +242,22 @@ def test_edge_offset_is_signed():
     assert lo_alignment.edge_offset(2.04e-9, edges, 1e-9) == pytest.approx(40e-12)
 
 
-def test_posts_fail_on_a_missing_run(tmp_path, monkeypatch):
+def test_posts_fail_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["post"])
     for post in (lo_phases, lo_alignment):
         with pytest.raises(SystemExit) as stop:
             post.main()
         assert stop.value.code == 1
+        assert "no such file" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        lo_phases.main(["long"])
+    assert "no such file" in capsys.readouterr().err
 
 
 def test_lo_phases_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "lo_phases_50.dat").write_text("time v(lo0)\n0 0.1\n1e-9 oops\n")
     with pytest.raises(SystemExit):
-        lo_phases.main()
+        lo_phases.main([])
     assert "unreadable" in capsys.readouterr().err

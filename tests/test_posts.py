@@ -163,13 +163,31 @@ def test_stability_mode_pin_between_the_rails(run_folder):
         stability.run()
 
 
-def test_stability_reports_a_common_mode_loop_below_unity(run_folder, capsys):
+def test_stability_fails_for_a_common_mode_loop_below_unity(run_folder, capsys):
     write_stability(run_folder, dict(STABLE, lnta_cm=two_pole(0.3, 1e6, 1e8)))
+    with pytest.raises(MeasureError, match="lnta_cm: loop gain stays below unity"):
+        stability.run()
+    assert "lnta_cm_margin_deg" not in capsys.readouterr().out
+
+
+def saturated(dc_gain, first_hz, second_hz):
+    """A loop whose amplifier sits at a rail: its gain has collapsed to a small, flat fraction."""
+    return 1e-3 * two_pole(dc_gain, first_hz, second_hz)
+
+
+@pytest.mark.parametrize("loop", ["tia_q", "tia_i_cm", "lnta"])
+def test_stability_fails_for_a_saturated_loop(run_folder, loop):
+    write_stability(run_folder, dict(STABLE, **{loop: saturated(40, 1e6, 1e8)}))
+    with pytest.raises(MeasureError, match=f"{loop}: loop gain stays below unity"):
+        stability.run()
+
+
+def test_stability_passes_a_loop_just_above_unity(run_folder, capsys):
+    write_stability(run_folder, dict(STABLE, lnta_cm=two_pole(1.3, 1e6, 1e8)))
     stability.run()
     printed = figures(capsys)
-
-    assert printed["lnta_cm_margin_deg"] == 180
-    assert printed["lnta_cm_gain_db"] == pytest.approx(20 * np.log10(0.3 * 500.0 / 550.0), abs=0.05)
+    assert printed["lnta_cm_margin_deg"] < 180
+    assert printed["lnta_cm_gain_db"] == pytest.approx(20 * np.log10(1.3 * 500.0 / 550.0), abs=0.05)
 
 
 def test_stability_worst_side_in_both_orders(run_folder, capsys):
@@ -380,12 +398,35 @@ def test_phase_reversed_rotation(run_folder):
 
 # startup
 
-def startup_records(folder, op_shift=0.0, end_shift=0.0, tau=10e-9):
+LO_PERIOD = 2.5e-9
+LO_START = 26.3e-9
+
+
+def lo_lines(time, differences, start=LO_START, edge=60e-12):
+    """Four lo phases from start, one width difference (fraction of a period) a period, widths 0.23 at vdd/2."""
+    lines = {}
+    for index in range(4):
+        sign = 1 if index % 2 == 0 else -1
+        corners, levels = [time[0]], [0.0]
+        for number, difference in enumerate(differences):
+            rise = start + number * LO_PERIOD + index * LO_PERIOD / 4
+            width = (0.23 + sign * difference / 2) * LO_PERIOD
+            corners += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+            levels += [0.0, VDD, VDD, 0.0]
+        corners.append(time[-1])
+        levels.append(0.0)
+        lines[f"v(xdut.xcore.lo{index})"] = np.interp(time, corners, levels)
+    return lines
+
+
+def startup_records(folder, op_shift=0.0, end_shift=0.0, tau=10e-9, differences=None):
     names = startup.NODES
     write_dat(folder / "startup_op.dat", {name: [VDD / 2 + op_shift] for name in names})
     time = np.arange(0, 200e-9, 20e-12)
     supply = np.clip(time / 20e-9, 0, 1) * VDD
-    columns = {"time": time, "v(vdd)": supply}
+    count = int((time[-1] - LO_START) / LO_PERIOD) + 1
+    differences = np.full(count, 0.002) if differences is None else differences
+    columns = {"time": time, "v(vdd)": supply, **lo_lines(time, differences)}
     for k, name in enumerate(names):
         delay = 18e-9 + 2e-9 * k
         settled = 1 - np.exp(-np.clip(time - delay, 0, None) / tau)
@@ -402,6 +443,40 @@ def test_startup_settle_time(run_folder, capsys):
     t90 = 0.9 * 20e-9
     expected = 18e-9 + 34e-9 + 10e-9 * np.log(0.9 / 0.02) - t90
     assert printed["settle_ns"] == pytest.approx(expected * 1e9, abs=1.5)
+    assert printed["cm_settle_ns"] == printed["settle_ns"]
+    assert printed["width_difference_pct"] == pytest.approx(0.2, abs=1e-4)
+    # the lo starts at 26.3 ns, so the slot before the first rise of lo0 ends an eighth of a period before it
+    assert printed["width_settle_ns"] == pytest.approx((LO_START - LO_PERIOD / 8 - t90) * 1e9, abs=1e-3)
+
+
+def test_startup_counts_the_width_balance(run_folder, capsys):
+    count = int((200e-9 - LO_START) / LO_PERIOD) + 1
+    # -3% decaying by a period in 8: outside 0.1% of its final value up to period 27
+    differences = -0.03 * np.exp(-np.arange(count) / 8) - 0.001
+    startup_records(run_folder, differences=differences)
+    startup.run()
+    printed = figures(capsys)
+
+    last = np.flatnonzero(0.03 * np.exp(-np.arange(count) / 8) > 1e-3)[-1]
+    assert last == 27
+    expected = LO_START - LO_PERIOD / 8 + (last + 1) * LO_PERIOD - 0.9 * 20e-9
+    assert printed["width_settle_ns"] == pytest.approx(expected * 1e9, abs=0.01)
+    assert printed["settle_ns"] == printed["width_settle_ns"]
+    assert printed["settle_ns"] > printed["cm_settle_ns"] + 4
+    assert printed["width_difference_pct"] == pytest.approx(-0.1, abs=2e-3)
+
+
+def test_startup_width_balance_not_settled(run_folder):
+    count = int((200e-9 - LO_START) / LO_PERIOD) + 1
+    startup_records(run_folder, differences=-0.03 + 0.002 * np.arange(count))
+    with pytest.raises(MeasureError, match="width balance: .*not settled"):
+        startup.run()
+
+
+def test_startup_lo_that_never_starts(run_folder):
+    startup_records(run_folder, differences=[])
+    with pytest.raises(MeasureError, match="width balance: lo0 does not rise"):
+        startup.run()
 
 
 def test_startup_operating_point_away_from_midsupply(run_folder):

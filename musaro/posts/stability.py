@@ -32,7 +32,21 @@ def margin(loop, forward, ret, source, injected, differential=False):
     t_v = -v_y / v_x
     t_i = i_y / (injected - i_y)
     gain = measure.loop_gain(t_v, t_i)
+    check_live(loop, gain)
     return measure.phase_margin_deg(freq, gain), 20 * np.log10(abs(gain[np.argmin(freq)]))
+
+
+def check_live(loop, gain):
+    """Fail for a loop that never reaches unity, whose margin would otherwise read 180 degrees.
+
+    Such a loop has an amplifier that is off or saturated at the bench's
+    operating point, so it does not regulate and has no margin to report.
+    """
+    peak = float(np.max(np.abs(gain)))
+    if not peak > 1:
+        raise measure.MeasureError(
+            f"{loop}: loop gain stays below unity (at most {20 * np.log10(peak):.1f} dB), so its amplifier "
+            "is off or saturated at the operating point")
 
 
 def run():

@@ -1,6 +1,6 @@
 import numpy as np
 
-from musaro import measure
+from musaro import lo, measure
 from musaro.posts.common import load, main, supply_volts
 from musaro.waves import emit
 
@@ -9,6 +9,10 @@ TOLERANCE_V = 20e-3
 # vcm is a plain divider of matched legs, so it must land close to vdd/2
 VCM_TOLERANCE_V = 30e-3
 NODES = ["vcm", "tia_i", "tia_q"] + [f"lnta{k}" for k in range(1, 16)]
+PHASES = [f"v(xdut.xcore.lo{k})" for k in range(4)]
+# width difference band, as a fraction of an lo period, and the window of its final value
+WIDTH_BAND = 1e-3
+WIDTH_WINDOW_S = 10e-9
 
 
 def lo_average(time, signal):
@@ -46,9 +50,35 @@ def run():
         columns.append(averaged)
     settle = measure.settle_time(grid, np.column_stack(columns), np.array([final[n] for n in NODES]),
                                  TOLERANCE_V, t_ref)
+    width_settle, width_difference = width_balance(time, load("startup", *PHASES), vdd, t_ref)
 
-    emit("settle_ns", settle * 1e9)
+    emit("settle_ns", max(settle, width_settle) * 1e9)
+    emit("cm_settle_ns", settle * 1e9)
+    emit("width_settle_ns", width_settle * 1e9)
+    emit("width_difference_pct", 100 * width_difference)
     emit("vcm_v", final["vcm"])
+
+
+def width_balance(time, phases, vdd, t_ref):
+    """Settling of the per-period I-Q width difference from t_ref, and its final value.
+
+    The deck holds no lone switch for the conduction level, so the widths
+    are taken at vdd/2; the loop balances the averages of whole waveforms,
+    and its settling reads the same at either level.
+    """
+    try:
+        period = 1 / LO_HZ
+        start, stop = lo.whole_periods(time[-1] - WIDTH_WINDOW_S * (1 + 1e-9), time[-1], period)
+        rises = lo.crossings(time, phases[0], vdd / 2, 1)
+        rises = rises[rises >= start]
+        if rises.size == 0:
+            raise lo.LoError("lo0 does not rise in the final window")
+        starts, widths = lo.period_widths(time, phases, vdd / 2, period, rises[0], t_ref, time[-1])
+        difference = lo.width_difference(widths)
+        final = lo.settled_value(starts, difference, period, start, stop)
+        return lo.settling_time(starts, difference, final, WIDTH_BAND, period, t_ref, time[-1]), final
+    except lo.LoError as error:
+        raise measure.MeasureError(f"width balance: {error}") from None
 
 
 if __name__ == "__main__":
