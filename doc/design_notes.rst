@@ -889,3 +889,29 @@ Two-tone record
   explain it. The cause was not traced. The record prints the lower of the two IIP3 figures.
 - A run with ``reltol=1e-4`` at -40 dBm raised the floor to -112 dBm and took 938 CPU-s. It neither confirms
   nor refutes the figures at the default tolerance, which I and Q confirm to 0.3 dB.
+
+LO phase benches for the width-balance loop
+-------------------------------------------
+
+- The conduction level of a lone mixer switch (10/0.15 um nfet_01v8_lvt, channel at vcm) is 1.591 V at tt,
+  1.557 V at -20 C and 1.71 V and 1.678 V at -20 C and 1.89 V (lo_phases short deck, schematic of today's
+  generator). It lies above vdd/2, so two phases that overlap above the conduction level overlap more above
+  vdd/2. The lo_overlap row therefore keeps its figure at vdd/2, as the row states, and the deck prints the
+  overlap and the dead time at the conduction level beside it (0 and 78.2 ps at tt).
+- A gate sweep from 0 to vdd in 5 mV steps cost 13 s of CPU, more than the 40 ns transient it serves,
+  because every point of the .dc solves the whole generator again in about 45 Newton iterations. The sweep
+  now covers the top half of the supply in 1% steps (51 points, about 2 s), where the switch conducts at
+  least 1e-3 of its on value. Against 0.1% steps the conduction level moved by 0.5 mV and the 50% image by
+  0.005 dB (lo_phases short deck, tt, schematic).
+- The first overshoot figure read 50% on today's generator, which has no loop. The LO period that holds the
+  duty step carries half of the new widths, so it sat between the old and new width differences and was
+  counted as an excursion beyond the new value. Only the periods after the largest departure now count, and
+  the figure reads 0.0001% on that record (lo_phases long deck, tt, schematic).
+- ngspice stops on an .ic of a node that does not exist (".ic syntax error"), so the long deck, which starts
+  the integrator at a rail with ``.ic v(xlo.balance)``, runs only on a generator that has the loop. Its other
+  records were checked on today's generator with that line removed. An .ic written with a parameter follows
+  ``alterparam`` and ``reset`` between the records.
+- Without the loop the image from the conduction windows is -28.5 dB at 48% and 0.8 GHz, -27.5 dB at 48% and
+  1.2 GHz, -27.5 dB at 52% and 0.8 GHz and -25.8 dB at 52% and 1.2 GHz, against the target of 40 dB down, and
+  the settled width difference is 2.3% of a period at the duty ends (lo_phases long deck, tt, schematic of
+  today's generator, .ic removed). The 50% record gives -50.3 dB with 0.16% of width difference.
