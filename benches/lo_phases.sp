@@ -1,6 +1,8 @@
 lo_phases: LO generator phases, overlap, dead time, skew, edges, power and width balance at 1.2 GHz clk2x
 
-.param fclk=1.2g period={1/fclk} edge=60p duty=0.5
+.param fclk=1.2g period={1/fclk} edge=60p
+* alone on its line, so that the model bench can set it
+.param duty=0.5
 .param release=2.1n
 
 .include build/netlist/lo_generator.spice
@@ -57,7 +59,7 @@ dc vsweep 0.5 1 0.01
 wrdata lo_phases_conduction.dat v(probe_gate) v(vdd_lo) i(vprobe_drain)
 * release, the 30 ns that the loop may take from mid-range, then five LO periods
 tran 5p 40.6n 0 20p
-wrdata lo_phases_50.dat v(clk2x) v(lo_reset) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
+wrdata lo_phases.dat v(clk2x) v(lo_reset) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
 .endc
 
 .end

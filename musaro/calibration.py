@@ -89,12 +89,12 @@ class Scene:
     rx: float                   # rx amplitude of the interferer before the attenuators
     noise: float                # variance of each measured component
     rng: np.random.Generator    # measurement noise
-    windows: np.ndarray = None  # phase windows of one clk2x end, 49% unless given
+    windows: np.ndarray = None  # phase windows of one clk2x end, 48% unless given
 
     def outputs(self, main_index, cancel_index, cancel_db, with_main=True, with_cancel=True):
         """Wanted and image sidebands of the interferer at the combined output."""
         parameters = self.parameters
-        windows = parameters.windows_49 if self.windows is None else self.windows
+        windows = parameters.windows_48 if self.windows is None else self.windows
         total = np.zeros(2, dtype=complex)
         paths = []
         if with_main:

@@ -12,7 +12,7 @@ SOURCE_OHM = 50.0
 # lo line on each pin (lo0 to lo3) of the first and of the second input's mixer
 FIRST_LINES = (0, 1, 2, 3)
 SECOND_LINES = (3, 0, 1, 2)
-DUTY_ENDS_PCT = (49, 51)
+DUTY_ENDS_PCT = (48, 52)
 
 
 class ModelError(ValueError):
@@ -38,8 +38,8 @@ class Parameters:
     tia_zt_ohm: np.ndarray      # tia output over the current into it, against frequency
     tia_zin_ohm: np.ndarray
     windows_50: np.ndarray      # four phases at 50% clk2x
-    windows_49: np.ndarray      # four phases at 49% clk2x
-    windows_51: np.ndarray      # four phases at 51% clk2x
+    windows_48: np.ndarray      # four phases at 48% clk2x
+    windows_52: np.ndarray      # four phases at 52% clk2x
     mixer_map: np.ndarray       # [lo pin, rail (p, n), output]
     select_map: np.ndarray      # [code, output, input]
     sigma_gain: float           # relative spread of slice gain
@@ -54,7 +54,7 @@ class Parameters:
             raise ModelError("slice conversion transconductance is zero")
         if not 0 <= self.sigma_gain < 0.5 or not 0 <= self.sigma_phase_deg < 30:
             raise ModelError(f"slice spread {self.sigma_gain:.3g}, {self.sigma_phase_deg:.3g} deg is not credible")
-        for name in ("windows_50", "windows_49", "windows_51"):
+        for name in ("windows_50", "windows_48", "windows_52"):
             windows = np.asarray(getattr(self, name))
             if windows.shape != (4,) or not np.all(np.abs(windows) > 0):
                 raise ModelError(f"{name} needs four non-zero phase windows")
@@ -179,8 +179,8 @@ def conversion_gain_db(parameters, freq_hz=20e6):
 
 
 def image_db(parameters, windows=None):
-    """Image against wanted of I + jQ at code 0, with the 49% phases unless windows are given."""
-    windows = parameters.windows_49 if windows is None else windows
+    """Image against wanted of I + jQ at code 0, with the 48% phases unless windows are given."""
+    windows = parameters.windows_48 if windows is None else windows
     i_out, q_out = path_output(parameters, (0, 0, 0, 0), windows=windows)
     wanted, image = sidebands(i_out, q_out)
     # an exact quadrature leaves no image at all; report it 300 dB down

@@ -8,11 +8,11 @@ import numpy as np
 
 from musaro import blocks, calibration, lo, measure, model
 from musaro.blocks import BlockError
+from musaro.posts import lo_phases
 from musaro.waves import WaveError, emit
 
 LO_HZ = 600e6
 OFFSET_HZ = 20e6
-SETTLE_S = 5e-9
 SLICE_WINDOW_S = (30e-9, 80e-9)
 GAIN_WINDOW_S = (30e-9, 80e-9)
 DELTA_V = 10e-3
@@ -76,22 +76,6 @@ def switch_results(folder):
         "gate_v": gate,
         "conductance": current / current[-1],
     }
-
-
-def windows(run, gate_v, conductance):
-    """Fundamental of each switch's conductance over whole lo periods."""
-    t = np.asarray(run["time"])
-    clock = np.asarray(run["v(clk2x)"])
-    vdd = float(np.median(run["v(vdd_lo)"]))
-    period = 2 * lo.period_from_edges(t, clock, vdd / 2, SETTLE_S, t[-1])
-    start, stop = lo.whole_periods(SETTLE_S, t[-1], period)
-    grid = np.arange(start, stop, period / 2000)
-    result = []
-    for index in range(4):
-        gate = np.interp(grid, t, np.asarray(run[f"v(lo{index})"]))
-        share = np.interp(gate, gate_v, conductance)
-        result.append(np.mean(share * np.exp(-2j * np.pi * grid / period)))
-    return np.array(result)
 
 
 # amplifier runs
@@ -217,11 +201,13 @@ def simulate(corner):
         params={"rload": f"{column_load:.6g}"}))
 
     commutated = slice_results(blocks.run_deck("benches/slice.sp", corner, "slice", ["slice.dat"]))
-    duties = (50,) + model.DUTY_ENDS_PCT
-    records = [f"lo_phases_{duty}.dat" for duty in duties]
-    phases = blocks.run_deck("benches/lo_phases.sp", corner, "lo_phases", records)
-    phase_windows = {f"windows_{duty}": windows(blocks.read(phases, name), switches["gate_v"], switches["conductance"])
-                     for duty, name in zip(duties, records)}
+    # each duty in a short lo_phases run of its own at 1.2 GHz, over the settled window of that deck
+    phase_windows = {}
+    for duty in (50,) + model.DUTY_ENDS_PCT:
+        folder = blocks.run_deck("benches/lo_phases.sp", corner, f"lo_phases_{duty}", ["lo_phases.dat"],
+                                 params={"duty": f"{duty / 100:g}"})
+        phase_windows[f"windows_{duty}"] = lo_phases.settled_windows(folder, switches["gate_v"],
+                                                                     switches["conductance"])
 
     noise_folder = blocks.run_deck("benches/noise.sp", corner, "noise", ["noise_a_i.dat", "noise_b_i.dat"])
     nf = noise_figure(noise_folder, corner)

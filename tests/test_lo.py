@@ -257,7 +257,7 @@ def test_posts_fail_on_a_missing_run(tmp_path, monkeypatch, capsys):
 
 def test_lo_phases_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "lo_phases_50.dat").write_text("time v(lo0)\n0 0.1\n1e-9 oops\n")
+    (tmp_path / "lo_phases.dat").write_text("time v(lo0)\n0 0.1\n1e-9 oops\n")
     with pytest.raises(SystemExit):
         lo_phases.main([])
     assert "unreadable" in capsys.readouterr().err

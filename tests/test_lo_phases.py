@@ -157,7 +157,7 @@ def ideal_parameters(windows):
     return model.Parameters(
         gconv=0.5e-3 + 0j, slice_admittance=1 / 750 + 0j, couple_ohm=-8j, gm=2e-3 + 0j, zout_ohm=800 + 0j,
         tia_freq_hz=np.array([1e6, 1e7, 1e8, 1e9]), tia_zt_ohm=flat, tia_zin_ohm=np.full(4, 30 + 0j),
-        windows_50=windows, windows_49=windows, windows_51=windows, mixer_map=mixer, select_map=select,
+        windows_50=windows, windows_48=windows, windows_52=windows, mixer_map=mixer, select_map=select,
         sigma_gain=0.0, sigma_phase_deg=0.0, lnta_cubic=-1.0, tia_cubic=-1e4, nf_dsb_db=10.0)
 
 
@@ -283,7 +283,7 @@ def short_record(folder, differences=None, delays=(0, 0, 0, 0), base=0.2, releas
     phases = four_phases(t, period, 3.0e-9, differences, base=base, delays=delays)
     clock = clock_wave(t, period / 2, [0.5] * 2 * (count + 3))
     reset = np.interp(t, [0, release, release + 100e-12, t[-1]], [VDD, VDD, 0, 0])
-    write_dat(folder / "lo_phases_50.dat", {
+    write_dat(folder / "lo_phases.dat", {
         "time": t, "v(clk2x)": clock, "v(lo_reset)": reset,
         **{f"v(lo{index})": phase for index, phase in enumerate(phases)},
         "v(vdd_lo)": np.full_like(t, VDD), "i(vlo)": np.full_like(t, -5e-3)})
@@ -341,7 +341,7 @@ def test_short_deck_missing_or_garbled_input(run_folder, capsys):
     assert "no such file" in capsys.readouterr().err
 
     write_dat(run_folder / "lo_phases_conduction.dat", conduction_columns())
-    (run_folder / "lo_phases_50.dat").write_text("time v(lo0)\n0 0.1\n1e-9 oops\n")
+    (run_folder / "lo_phases.dat").write_text("time v(lo0)\n0 0.1\n1e-9 oops\n")
     with pytest.raises(SystemExit):
         lo_phases.main([])
     assert "unreadable" in capsys.readouterr().err
@@ -493,3 +493,27 @@ def test_long_deck_missing_record(run_folder, short_allowances, capsys):
     with pytest.raises(SystemExit):
         lo_phases.main(["long"])
     assert "no such file" in capsys.readouterr().err
+
+
+# settled windows for the model bench
+
+def test_settled_windows_of_a_short_record(tmp_path):
+    period = 1 / 0.6e9
+    count = int((40.6e-9 - 3e-9) / period) + 1
+    short_record(tmp_path, np.r_[0.02 * np.exp(-np.arange(10) / 2.0), np.full(count - 10, 0.004)])
+    columns = conduction_columns()
+    gate, share = lo.conduction_curve(columns["v(probe_gate)"], columns["i(vprobe_drain)"], VDD)
+    windows = lo_phases.settled_windows(tmp_path, gate, share)
+    a, b = 0.202, 0.198
+    assert lo.image_db(windows) == pytest.approx(hand_image_db(a, b), abs=0.3)
+    assert abs(windows[0]) > abs(windows[1])
+
+
+def test_settled_windows_refuse_a_record_still_settling(tmp_path):
+    period = 1 / 0.6e9
+    count = int((40.6e-9 - 3e-9) / period) + 1
+    short_record(tmp_path, np.r_[0.02 * np.exp(-np.arange(count - 4) / 8.0), np.zeros(4)])
+    columns = conduction_columns()
+    gate, share = lo.conduction_curve(columns["v(probe_gate)"], columns["i(vprobe_drain)"], VDD)
+    with pytest.raises(lo.LoError, match="after the window opens"):
+        lo_phases.settled_windows(tmp_path, gate, share)

@@ -40,8 +40,8 @@ def ideal_parameters(**changes):
         tia_zt_ohm=np.full(4, -800 + 0j),
         tia_zin_ohm=np.full(4, 30 + 0j),
         windows_50=pulse_windows([0.25] * 4),
-        windows_49=pulse_windows([0.25] * 4),
-        windows_51=pulse_windows([0.25] * 4),
+        windows_48=pulse_windows([0.25] * 4),
+        windows_52=pulse_windows([0.25] * 4),
         mixer_map=mixer,
         select_map=select,
         sigma_gain=0.0,
@@ -111,7 +111,7 @@ def test_conversion_gain_follows_the_chain():
 def test_image_from_unequal_phase_widths():
     assert model.image_db(ideal_parameters()) < -100
     # i phases 24%, q phases 26%: gain error of sin(0.24 pi)/sin(0.26 pi)
-    skewed = ideal_parameters(windows_49=pulse_windows([0.24, 0.26, 0.24, 0.26], [0, 0.24, 0.5, 0.74]))
+    skewed = ideal_parameters(windows_48=pulse_windows([0.24, 0.26, 0.24, 0.26], [0, 0.24, 0.5, 0.74]))
     ratio = math.sin(0.24 * math.pi) / math.sin(0.26 * math.pi)
     expected = 20 * math.log10(abs((1 - ratio) / (1 + ratio)))
     assert model.image_db(skewed) == pytest.approx(expected, abs=0.3)
@@ -119,11 +119,11 @@ def test_image_from_unequal_phase_widths():
 
 def test_image_at_each_duty_end():
     skewed = pulse_windows([0.24, 0.26, 0.24, 0.26], [0, 0.24, 0.5, 0.74])
-    parameters = ideal_parameters(windows_51=skewed)
+    parameters = ideal_parameters(windows_52=skewed)
     ratio = math.sin(0.24 * math.pi) / math.sin(0.26 * math.pi)
     expected = 20 * math.log10(abs((1 - ratio) / (1 + ratio)))
-    assert model.image_db(parameters, model.end_windows(parameters, 51)) == pytest.approx(expected, abs=0.3)
-    assert model.image_db(parameters, model.end_windows(parameters, 49)) < -100
+    assert model.image_db(parameters, model.end_windows(parameters, 52)) == pytest.approx(expected, abs=0.3)
+    assert model.image_db(parameters, model.end_windows(parameters, 48)) < -100
     with pytest.raises(model.ModelError):
         model.end_windows(parameters, 50)
 
@@ -246,8 +246,8 @@ def test_parameters_check_catches_a_garbled_map():
         ideal_parameters(mixer_map=np.zeros((4, 4))).check()
     with pytest.raises(model.ModelError):
         ideal_parameters(sigma_gain=2.0).check()
-    with pytest.raises(model.ModelError, match="windows_51"):
-        ideal_parameters(windows_51=np.zeros(4)).check()
+    with pytest.raises(model.ModelError, match="windows_52"):
+        ideal_parameters(windows_52=np.zeros(4)).check()
     with pytest.raises(model.ModelError):
         model.group_codes((0, 4, 0, 0))
 
@@ -285,7 +285,7 @@ def test_a_model_that_forgets_the_phase_reads_better():
     # phases of 23.5% and 26.5% leave an image 22 dB down, which cancels only when both paths see
     # the interferer in phase
     parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8,
-                                  windows_49=pulse_windows([0.235, 0.265, 0.235, 0.265],
+                                  windows_48=pulse_windows([0.235, 0.265, 0.235, 0.265],
                                                            [0, 0.235, 0.5, 0.735]))
     drawn = calibration.draws(parameters, count=40, seed=3)
     held = calibration.draws(parameters, count=40, seed=3, phase=0.0)
@@ -302,24 +302,24 @@ def test_draws_repeat_with_the_seed():
 def test_worse_duty_end_sets_the_rejection():
     skewed = pulse_windows([0.235, 0.265, 0.235, 0.265], [0, 0.235, 0.5, 0.735])
     ideal = pulse_windows([0.25] * 4)
-    parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8, windows_49=ideal, windows_51=skewed)
+    parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8, windows_48=ideal, windows_52=skewed)
     rejections, worst = calibration.duty_ends(parameters, count=20, seed=3)
-    assert worst == 51
-    assert np.array_equal(rejections[49], calibration.draws(parameters, count=20, seed=3, windows=ideal))
-    assert np.array_equal(rejections[51], calibration.draws(parameters, count=20, seed=3, windows=skewed))
-    assert calibration.fifth_percentile(rejections[51]) < calibration.fifth_percentile(rejections[49])
+    assert worst == 52
+    assert np.array_equal(rejections[48], calibration.draws(parameters, count=20, seed=3, windows=ideal))
+    assert np.array_equal(rejections[52], calibration.draws(parameters, count=20, seed=3, windows=skewed))
+    assert calibration.fifth_percentile(rejections[52]) < calibration.fifth_percentile(rejections[48])
 
-    flipped = replace(parameters, windows_49=skewed, windows_51=ideal)
+    flipped = replace(parameters, windows_48=skewed, windows_52=ideal)
     flipped_rejections, flipped_worst = calibration.duty_ends(flipped, count=20, seed=3)
-    assert flipped_worst == 49
-    assert np.array_equal(flipped_rejections[49], rejections[51])
-    assert np.array_equal(flipped_rejections[51], rejections[49])
+    assert flipped_worst == 48
+    assert np.array_equal(flipped_rejections[48], rejections[52])
+    assert np.array_equal(flipped_rejections[52], rejections[48])
 
 
 def test_equal_ends_see_the_same_draws():
     parameters = ideal_parameters(sigma_gain=0.03, sigma_phase_deg=0.8)
     rejections, _ = calibration.duty_ends(parameters, count=10, seed=4)
-    assert np.array_equal(rejections[49], rejections[51])
+    assert np.array_equal(rejections[48], rejections[52])
 
 
 # block results
@@ -352,10 +352,10 @@ def test_a_mixer_phase_that_connects_nothing_fails(tmp_path):
 
 
 def test_record_keeps_the_worse_end_as_the_draws(tmp_path):
-    rejections = {49: np.full(100, 27.0), 51: np.full(100, 24.0)}
-    model_bench.record(tmp_path, ideal_parameters(), rejections, 51)
-    assert np.loadtxt(tmp_path / "rejection_draws.csv", skiprows=1) == pytest.approx(rejections[51])
-    assert np.loadtxt(tmp_path / "rejection_draws_49.csv", skiprows=1) == pytest.approx(rejections[49])
+    rejections = {48: np.full(100, 27.0), 52: np.full(100, 24.0)}
+    model_bench.record(tmp_path, ideal_parameters(), rejections, 52)
+    assert np.loadtxt(tmp_path / "rejection_draws.csv", skiprows=1) == pytest.approx(rejections[52])
+    assert np.loadtxt(tmp_path / "rejection_draws_48.csv", skiprows=1) == pytest.approx(rejections[48])
     assert (tmp_path / "rejection_draws.csv").read_text().splitlines()[0] == "rejection_db"
 
 

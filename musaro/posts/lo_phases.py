@@ -45,8 +45,8 @@ def run_dir():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def load(name, names):
-    path = run_dir() / f"{name}.dat"
+def load(name, names, folder=None):
+    path = (run_dir() if folder is None else Path(folder)) / f"{name}.dat"
     vectors = read_wrdata(path)
     return {item: vector(vectors, item, path) for item in ["time", *names]}
 
@@ -94,9 +94,11 @@ def release_time(run, vdd):
 
 # short deck
 
-def short_deck():
-    run = load("lo_phases_50", ["v(clk2x)", "v(lo_reset)", *PHASES, "v(vdd_lo)", "i(vlo)"])
-    gate, share, level = conduction("lo_phases_conduction")
+SHORT_VECTORS = ["v(clk2x)", "v(lo_reset)", *PHASES, "v(vdd_lo)", "i(vlo)"]
+
+
+def short_window(run):
+    """vdd, LO period, release of lo_reset and the whole periods after the loop's mid-range allowance."""
     t = run["time"]
     vdd = float(np.median(run["v(vdd_lo)"]))
     release = release_time(run, vdd)
@@ -104,6 +106,37 @@ def short_deck():
     _, clock_period, _, _ = clock(run, opening, t[-1])
     period = 2 * clock_period
     start, stop = lo.whole_periods(opening, t[-1], period)
+    return vdd, period, release, start, stop
+
+
+def mid_settling(run, level, period, release, start, stop):
+    """Settled width difference over the window and its settling time from the release."""
+    starts, difference = balance(run, level, period, start, release, stop)
+    settled = lo.settled_value(starts, difference, period, start, stop)
+    return settled, lo.settling_time(starts, difference, settled, SETTLE_BAND, period, release, stop)
+
+
+def settled_windows(folder, gate_v, share):
+    """Conduction windows over the settled window of a short-deck record, through the given curve.
+
+    Fails unless the width difference has settled by the time the window opens.
+    """
+    run = load("lo_phases", SHORT_VECTORS, folder)
+    _, period, release, start, stop = short_window(run)
+    level = lo.conduction_level(gate_v, share, CONDUCTION_SHARE)
+    _, settle = mid_settling(run, level, period, release, start, stop)
+    if release + settle > start:
+        raise lo.LoError(f"the width difference settles {settle * 1e9:.1f} ns after lo_reset is released, "
+                         f"after the window opens at {(start - release) * 1e9:.1f} ns")
+    phases = [run[name] for name in PHASES]
+    return lo.conduction_windows(run["time"], phases, gate_v, share, period, start, stop)
+
+
+def short_deck():
+    run = load("lo_phases", SHORT_VECTORS)
+    gate, share, level = conduction("lo_phases_conduction")
+    t = run["time"]
+    vdd, period, release, start, stop = short_window(run)
     phases = [run[name] for name in PHASES]
 
     # at mid-swing
@@ -120,9 +153,7 @@ def short_deck():
     conducting = lo.phase_widths(t, phases, level, period, start, stop)
     conduction_overlap = lo.adjacent_overlap(t, phases, level, period, start, stop)
     dead = lo.dead_time(t, phases, level, period, start, stop)
-    starts, difference = balance(run, level, period, start, release, stop)
-    settled = lo.settled_value(starts, difference, period, start, stop)
-    settle = lo.settling_time(starts, difference, settled, SETTLE_BAND, period, release, stop)
+    settled, settle = mid_settling(run, level, period, release, start, stop)
 
     inside = (t >= start) & (t <= stop)
     power = -vdd * np.trapezoid(run["i(vlo)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
