@@ -275,8 +275,8 @@ def test_overshoot_of_a_loop_without_one():
 
 # the short deck's post script
 
-def short_record(folder, differences=None, delays=(0, 0, 0, 0), base=0.2, release=2.1e-9):
-    period = 1 / 0.6e9
+def short_record(folder, differences=None, delays=(0, 0, 0, 0), base=0.2, release=2.1e-9, lo_hz=0.6e9):
+    period = 1 / lo_hz
     t = np.arange(0, 40.6e-9 + STEP / 2, STEP)
     count = int((t[-1] - 3e-9) / period) + 1
     differences = np.full(count, 0.0005) if differences is None else differences
@@ -345,6 +345,13 @@ def test_short_deck_missing_or_garbled_input(run_folder, capsys):
     with pytest.raises(SystemExit):
         lo_phases.main([])
     assert "unreadable" in capsys.readouterr().err
+
+
+def test_short_deck_at_the_wrong_clock(run_folder, capsys):
+    short_record(run_folder, lo_hz=0.4e9)
+    with pytest.raises(SystemExit):
+        lo_phases.main([])
+    assert "1.2 GHz expected" in capsys.readouterr().err
 
 
 def test_short_deck_lo_reset_never_released(run_folder, capsys):

@@ -94,6 +94,7 @@ def release_time(run, vdd):
 
 # short deck
 
+SHORT_CLOCK_HZ = 1.2e9
 SHORT_VECTORS = ["v(clk2x)", "v(lo_reset)", *PHASES, "v(vdd_lo)", "i(vlo)"]
 
 
@@ -104,6 +105,8 @@ def short_window(run):
     release = release_time(run, vdd)
     opening = release + MID_SETTLE_S
     _, clock_period, _, _ = clock(run, opening, t[-1])
+    if abs(clock_period * SHORT_CLOCK_HZ - 1) > 0.01:
+        raise lo.LoError(f"clk2x runs at {1e-9 / clock_period:.4g} GHz, {SHORT_CLOCK_HZ / 1e9:.4g} GHz expected")
     period = 2 * clock_period
     start, stop = lo.whole_periods(opening, t[-1], period)
     return vdd, period, release, start, stop
