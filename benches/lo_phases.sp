@@ -4,6 +4,10 @@ lo_phases: LO generator phases, overlap, dead time, skew, edges, power and width
 * alone on its line, so that the model bench can set it
 .param duty=0.5
 .param release=2.1n
+* the loop's allowance after the release, alone on its line so that the model bench can lengthen it
+.param settle=30n
+* the record: release, the allowance, then a window of five LO periods
+.csparam stop={release+100p+settle+10*period}
 
 .include build/netlist/lo_generator.spice
 
@@ -57,8 +61,8 @@ set wr_vecnames
 set wr_singlescale
 dc vsweep 0.5 1 0.01
 wrdata lo_phases_conduction.dat v(probe_gate) v(vdd_lo) i(vprobe_drain)
-* release, the 30 ns that the loop may take from mid-range, then five LO periods
-tran 5p 40.6n 0 20p
+* release, the 30 ns that the loop may take from mid-range, then five LO periods (40.5 ns)
+tran 5p $&stop 0 20p
 wrdata lo_phases.dat v(clk2x) v(lo_reset) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo) i(vlo)
 .endc
 

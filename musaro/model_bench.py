@@ -14,6 +14,8 @@ from musaro.waves import WaveError, emit
 LO_HZ = 600e6
 OFFSET_HZ = 20e6
 SLICE_WINDOW_S = (30e-9, 80e-9)
+# the width-balance loop's allowance from its mid-range start at 48 and 52% clk2x
+DUTY_END_SETTLE = "90n"
 GAIN_WINDOW_S = (30e-9, 80e-9)
 DELTA_V = 10e-3
 # switches with less than this share of the largest conductance count as off
@@ -201,11 +203,13 @@ def simulate(corner):
         params={"rload": f"{column_load:.6g}"}))
 
     commutated = slice_results(blocks.run_deck("benches/slice.sp", corner, "slice", ["slice.dat"]))
-    # each duty in a short lo_phases run of its own at 1.2 GHz, over the settled window of that deck
+    # each duty in a short lo_phases run of its own at 1.2 GHz, over the settled window of that deck;
+    # the duty ends start further from balance and get the longer allowance
     phase_windows = {}
     for duty in (50,) + model.DUTY_ENDS_PCT:
+        params = {"duty": f"{duty / 100:g}"} | ({} if duty == 50 else {"settle": DUTY_END_SETTLE})
         folder = blocks.run_deck("benches/lo_phases.sp", corner, f"lo_phases_{duty}", ["lo_phases.dat"],
-                                 params={"duty": f"{duty / 100:g}"})
+                                 params=params)
         phase_windows[f"windows_{duty}"] = lo_phases.settled_windows(folder, switches["gate_v"],
                                                                      switches["conductance"])
 

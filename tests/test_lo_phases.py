@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from musaro import lo, model
+from musaro import blocks, lo, model, model_bench
 from musaro.posts import lo_phases
 
 VDD = 1.8
@@ -275,9 +275,10 @@ def test_overshoot_of_a_loop_without_one():
 
 # the short deck's post script
 
-def short_record(folder, differences=None, delays=(0, 0, 0, 0), base=0.2, release=2.1e-9, lo_hz=0.6e9):
+def short_record(folder, differences=None, delays=(0, 0, 0, 0), base=0.2, release=2.1e-9, lo_hz=0.6e9,
+                 settle=30e-9):
     period = 1 / lo_hz
-    t = np.arange(0, 40.6e-9 + STEP / 2, STEP)
+    t = np.arange(0, 2.2e-9 + settle + 5 * period + STEP / 2, STEP)
     count = int((t[-1] - 3e-9) / period) + 1
     differences = np.full(count, 0.0005) if differences is None else differences
     phases = four_phases(t, period, 3.0e-9, differences, base=base, delays=delays)
@@ -345,6 +346,13 @@ def test_short_deck_missing_or_garbled_input(run_folder, capsys):
     with pytest.raises(SystemExit):
         lo_phases.main([])
     assert "unreadable" in capsys.readouterr().err
+
+
+def test_short_deck_window_inside_the_allowance(run_folder, capsys):
+    short_record(run_folder, settle=25e-9)
+    with pytest.raises(SystemExit):
+        lo_phases.main([])
+    assert "within the loop's 30 ns allowance" in capsys.readouterr().err
 
 
 def test_short_deck_at_the_wrong_clock(run_folder, capsys):
@@ -516,6 +524,17 @@ def test_settled_windows_of_a_short_record(tmp_path):
     assert abs(windows[0]) > abs(windows[1])
 
 
+def test_settled_windows_of_a_longer_record(tmp_path):
+    period = 1 / 0.6e9
+    count = int((2.2e-9 + 90e-9) / period) + 6
+    short_record(tmp_path, np.r_[0.02 * np.exp(-np.arange(count - 20) / 8.0), np.full(20, -0.004)], settle=90e-9)
+    columns = conduction_columns()
+    gate, share = lo.conduction_curve(columns["v(probe_gate)"], columns["i(vprobe_drain)"], VDD)
+    windows = lo_phases.settled_windows(tmp_path, gate, share)
+    assert lo.image_db(windows) == pytest.approx(hand_image_db(0.198, 0.202), abs=0.3)
+    assert abs(windows[0]) < abs(windows[1])
+
+
 def test_settled_windows_refuse_a_record_still_settling(tmp_path):
     period = 1 / 0.6e9
     count = int((40.6e-9 - 3e-9) / period) + 1
@@ -524,3 +543,19 @@ def test_settled_windows_refuse_a_record_still_settling(tmp_path):
     gate, share = lo.conduction_curve(columns["v(probe_gate)"], columns["i(vprobe_drain)"], VDD)
     with pytest.raises(lo.LoError, match="after the window opens"):
         lo_phases.settled_windows(tmp_path, gate, share)
+
+
+def test_model_parameters_reach_the_short_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = blocks.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    text = blocks.deck_text(blocks.ROOT / "benches/lo_phases.sp", corner,
+                            {"duty": "0.48", "settle": model_bench.DUTY_END_SETTLE})
+    lines = text.splitlines()
+    assert ".param duty=0.48" in lines and f".param settle={model_bench.DUTY_END_SETTLE}" in lines
+    assert ".param duty=0.5" not in lines and ".param settle=30n" not in lines
+    assert any(line.startswith(".param fclk=1.2g period={1/fclk}") for line in lines)
+    assert any(line.startswith(".csparam stop=") for line in lines)

@@ -11,7 +11,7 @@ from musaro.waves import WaveError, emit, read_wrdata, vector
 PHASES = [f"v(lo{index})" for index in range(4)]
 # the share of the on conductance that defines the conduction level
 CONDUCTION_SHARE = 0.1
-# the loop's allowance from its mid-range start, after which the short deck's window opens
+# the loop's allowance from its mid-range start, before which the short deck's window may not open
 MID_SETTLE_S = 30e-9
 # the loop's allowance from a rail, and the window that follows it in the long deck
 RAIL_SETTLE_S = 150e-9
@@ -95,20 +95,27 @@ def release_time(run, vdd):
 # short deck
 
 SHORT_CLOCK_HZ = 1.2e9
+SHORT_WINDOW_PERIODS = 5
 SHORT_VECTORS = ["v(clk2x)", "v(lo_reset)", *PHASES, "v(vdd_lo)", "i(vlo)"]
 
 
 def short_window(run):
-    """vdd, LO period, release of lo_reset and the whole periods after the loop's mid-range allowance."""
+    """vdd, LO period, release of lo_reset and the record's last whole periods, which form its window.
+
+    The window must open no earlier than the loop's mid-range allowance
+    after the release.
+    """
     t = run["time"]
     vdd = float(np.median(run["v(vdd_lo)"]))
     release = release_time(run, vdd)
-    opening = release + MID_SETTLE_S
-    _, clock_period, _, _ = clock(run, opening, t[-1])
+    _, clock_period, _, _ = clock(run, release, t[-1])
     if abs(clock_period * SHORT_CLOCK_HZ - 1) > 0.01:
         raise lo.LoError(f"clk2x runs at {1e-9 / clock_period:.4g} GHz, {SHORT_CLOCK_HZ / 1e9:.4g} GHz expected")
     period = 2 * clock_period
-    start, stop = lo.whole_periods(opening, t[-1], period)
+    start, stop = lo.whole_periods(t[-1] - SHORT_WINDOW_PERIODS * period * (1 + 1e-9), t[-1], period)
+    if start < release + MID_SETTLE_S - 0.1 * period:
+        raise lo.LoError(f"the window opens {(start - release) * 1e9:.1f} ns after lo_reset is released, "
+                         f"within the loop's {MID_SETTLE_S * 1e9:.0f} ns allowance")
     return vdd, period, release, start, stop
 
 
