@@ -62,15 +62,15 @@ dc vsweep 0.5 1 0.01
 wrdata lo_long_conduction.dat v(probe_gate) v(vdd_lo) i(vprobe_drain)
 
 * from the low rail at 48%, then the step to 52%: 150 ns of settling and a 10 ns window
-* before the step, 60 ns for the step's response and a 10 ns window after it
-tran 5p 230n 0 20p
+* before the step, 90 ns for the step's response (about 60 ns at slow) and a 10 ns window after it
+tran 5p 260n 0 20p
 wrdata lo_long_0p8ghz_48to52pct_low.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo)
 
 alterparam fclk=1.2g
 alterparam rail_high=1
 reset
 * from the high rail at 48%, then the step to 52%: lengths as above
-tran 5p 230n 0 20p
+tran 5p 260n 0 20p
 wrdata lo_long_1p2ghz_48to52pct_high.dat v(clk2x) v(lo0) v(lo1) v(lo2) v(lo3) v(vdd_lo)
 
 alterparam fclk=0.8g

@@ -14,8 +14,8 @@ from musaro.waves import WaveError, emit
 LO_HZ = 600e6
 OFFSET_HZ = 20e6
 SLICE_WINDOW_S = (30e-9, 80e-9)
-# the width-balance loop's allowance from its mid-range start at 48 and 52% clk2x
-DUTY_END_SETTLE = "90n"
+# the width-balance loop's allowance from its mid-range start at 48 and 52% clk2x (up to 80 ns at slow)
+DUTY_END_SETTLE = "100n"
 GAIN_WINDOW_S = (30e-9, 80e-9)
 DELTA_V = 10e-3
 # switches with less than this share of the largest conductance count as off

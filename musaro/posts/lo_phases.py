@@ -189,22 +189,22 @@ def short_deck():
 
 def check_clock(record, highs, frequency):
     if abs(frequency / record.clock_hz - 1) > 0.01:
-        raise lo.LoError(f"{record.name}: clk2x runs at {frequency / 1e9:.4g} GHz, "
+        raise lo.LoError(f"clk2x runs at {frequency / 1e9:.4g} GHz, "
                          f"{record.clock_hz / 1e9:.4g} GHz expected")
     if abs(highs[0] - record.duty) > 0.003:
-        raise lo.LoError(f"{record.name}: clk2x starts at {100 * highs[0]:.2f}% duty, "
+        raise lo.LoError(f"clk2x starts at {100 * highs[0]:.2f}% duty, "
                          f"{100 * record.duty:.0f}% expected")
     stepped = np.flatnonzero(np.abs(highs - record.duty) > 0.003)
     if not record.step_duty:
         if stepped.size:
-            raise lo.LoError(f"{record.name}: clk2x duty moves to {100 * highs[stepped[0]]:.2f}% "
+            raise lo.LoError(f"clk2x duty moves to {100 * highs[stepped[0]]:.2f}% "
                              "in a record without a step")
         return None
     if stepped.size == 0:
-        raise lo.LoError(f"{record.name}: clk2x never steps from {100 * record.duty:.0f}% duty")
+        raise lo.LoError(f"clk2x never steps from {100 * record.duty:.0f}% duty")
     after = highs[stepped[0]:]
     if np.any(np.abs(after - record.step_duty) > 0.003):
-        raise lo.LoError(f"{record.name}: clk2x does not hold {100 * record.step_duty:.0f}% after its step")
+        raise lo.LoError(f"clk2x does not hold {100 * record.step_duty:.0f}% after its step")
     return int(stepped[0])
 
 
@@ -228,7 +228,7 @@ def long_record(record, gate, share, level):
     windows = int(np.floor(WINDOW_S / period * (1 + 1e-9)))
     first = step_at - windows * period
     if first < RAIL_SETTLE_S - 1e-12:
-        raise lo.LoError(f"{record.name}: the settled window opens at {first * 1e9:.1f} ns, "
+        raise lo.LoError(f"the settled window opens at {first * 1e9:.1f} ns, "
                          f"before the {RAIL_SETTLE_S * 1e9:.0f} ns allowance ends")
     image, _ = settled_window(run, gate, share, level, period, first, step_at)
     starts, difference = balance(run, level, period, first, 0.0, t[-1])
@@ -242,16 +242,16 @@ def long_record(record, gate, share, level):
     # the step's response and the new settled value
     last = t[-1] - windows * period * (1 + 1e-9)
     if last < step_at + period:
-        raise lo.LoError(f"{record.name}: no room for a settled window after the step")
+        raise lo.LoError("no room for a settled window after the step")
     image_after, (window_start, window_stop) = settled_window(run, gate, share, level, period, last, t[-1])
     after = lo.settled_value(starts, difference, period, window_start, window_stop)
     inside = lo.in_window(starts, period, window_start, window_stop)
     if np.any(np.abs(difference[inside] - after) > SETTLE_BAND):
-        raise lo.LoError(f"{record.name}: the width difference has not settled by the end of the record")
+        raise lo.LoError("the width difference has not settled by the end of the record")
     response = (starts + lo.SLOT_REACH * period > step_at) & lo.in_window(starts, period, step_at - period, t[-1])
     departure = np.max(np.abs(difference[response] - settled))
     if departure < LEAST_STEP:
-        raise lo.LoError(f"{record.name}: the duty step moves the width difference by only "
+        raise lo.LoError(f"the duty step moves the width difference by only "
                          f"{100 * departure:.3f}% of a period")
     result["image"][(record.step_duty, record.clock_hz)] = image_after
     result["settled"].append(after)
@@ -267,7 +267,10 @@ def long_deck():
     gate, share, level = conduction("lo_long_conduction")
     images, settles, overshoots, settled = {}, {}, {}, []
     for record in LONG_RECORDS:
-        result = long_record(record, gate, share, level)
+        try:
+            result = long_record(record, gate, share, level)
+        except lo.LoError as error:
+            raise lo.LoError(f"{record.name}: {error}") from None
         for key, value in result["image"].items():
             images[key] = max(value, images.get(key, -np.inf))
         settles.update(result["settle"])
