@@ -61,6 +61,8 @@ set wr_singlescale
 dc vsweep 0.5 1 0.01
 wrdata lo_long_conduction.dat v(probe_gate) v(vdd_lo) i(vprobe_drain)
 
+* four records: each rail at each duty end, each duty end at each clock, the step at each clock;
+* every record ends settled, so each settled window also gives its image
 * from the low rail at 48%, then the step to 52%: 150 ns of settling and a 10 ns window
 * before the step, 90 ns for the step's response (about 60 ns at slow) and a 10 ns window after it
 tran 5p 260n 0 20p
