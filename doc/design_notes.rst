@@ -915,3 +915,15 @@ LO phase benches for the width-balance loop
   1.2 GHz, -27.5 dB at 52% and 0.8 GHz and -25.8 dB at 52% and 1.2 GHz, against the target of 40 dB down, and
   the settled width difference is 2.3% of a period at the duty ends (lo_phases long deck, tt, schematic of
   today's generator, .ic removed). The 50% record gives -50.3 dB with 0.16% of width difference.
+- With the loop's first cut, the 1.2 GHz record that starts the integrator at vdd at 48% failed at slow:
+  no LO phase switched until 143 ns, so the width difference was still moving at the step, and the short
+  deck read 31.2 ns of settling from mid-range at slow against the 30 ns row. The loop's next revision
+  (wider replica and hold devices, a later release of the integrator input) starts every record, and reads
+  107.5 ns from the rails, 24.5 ns from mid-range (29.5 ns at 85 C and 1.71 V), 9.9% of overshoot and an
+  image 46.5 dB down at slow (lo_phases short and long decks, slow, schematic). At tt the first cut read
+  71.5 ns, 19.4 ns, 12.5% and 51.7 dB down.
+- The model bench first took its 48 and 52% windows from short-deck runs at those duties. From mid-range
+  the loop needs 44 to 46 ns there at tt and up to 79.5 ns at slow, because the duty ends start about 2% of
+  a period further from balance, so a 30 ns allowance left the width difference still moving and the
+  windows were refused. The duty-end runs now get 100 ns before their window (lo_phases deck with
+  settle=100n, tt, slow and fast, schematic with the loop's first cut).
