@@ -918,10 +918,43 @@ LO phase benches for the width-balance loop
 - With the loop's first cut, the 1.2 GHz record that starts the integrator at vdd at 48% failed at slow:
   no LO phase switched until 143 ns, so the width difference was still moving at the step, and the short
   deck read 31.2 ns of settling from mid-range at slow against the 30 ns row. The loop's next revision
-  (wider replica and hold devices, a later release of the integrator input) starts every record, and reads
-  107.5 ns from the rails, 24.5 ns from mid-range (29.5 ns at 85 C and 1.71 V), 9.9% of overshoot and an
-  image 46.5 dB down at slow (lo_phases short and long decks, slow, schematic). At tt the first cut read
-  71.5 ns, 19.4 ns, 12.5% and 51.7 dB down.
+  (wider replica and hold devices, a later release of the integrator input) starts every record. The table
+  gives its figures (lo_phases short and long decks, schematic, nominal supply and temperature of each
+  corner). Over the short deck's range points at slow and fast the slowest mid-range settling is 29.5 ns,
+  at slow, 85 C and 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - image_db (dB)
+     - -51.7
+     - -46.5
+     - -53.4
+   * - settle_rail_ns
+     - 76.8
+     - 107.5
+     - 61.5
+   * - overshoot_pct
+     - 12.5
+     - 9.9
+     - 11.7
+   * - width_difference_pct, worst settled (long deck)
+     - 0.094
+     - 0.085
+     - 0.131
+   * - settle_mid_ns
+     - 26.1
+     - 24.5
+     - 22.6
+   * - skew_ps
+     - 0.89
+     - 1.98
+     - 0.51
+
 - The model bench first took its 48 and 52% windows from short-deck runs at those duties. From mid-range
   the loop needs 44 to 46 ns there at tt and up to 79.5 ns at slow, because the duty ends start about 2% of
   a period further from balance, so a 30 ns allowance left the width difference still moving and the
