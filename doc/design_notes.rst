@@ -1111,6 +1111,11 @@ LO phase benches for the width-balance loop
      - 1.98
      - 0.51
 
+- The startup bench counts the width balance in settle_ns. Its deck holds no lone switch, so the widths
+  there are taken at vdd/2, where the loop's settling reads the same. At tt the width difference settles
+  33.5 ns after the supply reaches 90% and ends at -0.006% of a period, inside the 104.8 ns of the common
+  modes (startup bench, tt, extracted slices, one signoff sim run). Without the loop it settled at 11.0 ns,
+  when the divider starts, and ended at 0.149%.
 - The model bench first took its 48 and 52% windows from short-deck runs at those duties. From mid-range
   the loop needs 44 to 46 ns there at tt and up to 79.5 ns at slow, because the duty ends start about 2% of
   a period further from balance, so a 30 ns allowance left the width difference still moving and the
