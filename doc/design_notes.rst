@@ -1111,8 +1111,8 @@ LO phase benches for the width-balance loop
      - 1.98
      - 0.51
 
-- The startup bench counts the width balance in settle_ns. Its deck holds no lone switch, so the widths
-  there are taken at vdd/2, where the loop's settling reads the same. At tt the width difference settles
+- The startup bench counts the width balance in settle_ns. Its deck holds no lone switch for the
+  conduction level, so the widths there are taken at vdd/2. At tt the width difference settles
   33.5 ns after the supply reaches 90% and ends at -0.006% of a period, inside the 104.8 ns of the common
   modes (startup bench, tt, extracted slices, one signoff sim run). Without the loop it settled at 11.0 ns,
   when the divider starts, and ended at 0.149%.

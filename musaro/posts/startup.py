@@ -63,8 +63,7 @@ def width_balance(time, phases, vdd, t_ref):
     """Settling of the per-period I-Q width difference from t_ref, and its final value.
 
     The deck holds no lone switch for the conduction level, so the widths
-    are taken at vdd/2; the loop balances the averages of whole waveforms,
-    and its settling reads the same at either level.
+    are taken at vdd/2.
     """
     try:
         period = 1 / LO_HZ
