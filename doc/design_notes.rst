@@ -1234,3 +1234,77 @@ went from 2 to 1.4 um, which moves the decision point 19 to 33 ps earlier over t
 The ends are bounded by the corners themselves (ss, -20 C, 1.71 V and ff, 85 C, 1.89 V), and every run
 still reads 0 misaligned starts. The bisection adds ten short transients to each run, which now takes 58 to
 252 CPU-s (26 CPU-minutes for the 15 runs of both rows, against 10 in the CI run of commit 056fd0f).
+
+LO phase benches for the width-balance loop
+-------------------------------------------
+
+- The conduction level of a lone mixer switch (10/0.15 um nfet_01v8_lvt, channel at vcm) is 1.591 V at tt,
+  1.557 V at -20 C and 1.71 V and 1.678 V at -20 C and 1.89 V (lo_phases short deck, schematic of today's
+  generator). It lies above vdd/2, so two phases that overlap above the conduction level overlap more above
+  vdd/2. The lo_overlap row therefore keeps its figure at vdd/2, as the row states, and the deck prints the
+  overlap and the dead time at the conduction level beside it (0 and 78.2 ps at tt).
+- A gate sweep from 0 to vdd in 5 mV steps cost 13 s of CPU, more than the 40 ns transient it serves,
+  because every point of the .dc solves the whole generator again in about 45 Newton iterations. The sweep
+  now covers the top half of the supply in 1% steps (51 points, about 2 s), where the switch conducts at
+  least 1e-3 of its on value. Against 0.1% steps the conduction level moved by 0.5 mV and the 50% image by
+  0.005 dB (lo_phases short deck, tt, schematic).
+- The first overshoot figure read 50% on today's generator, which has no loop. The LO period that holds the
+  duty step carries half of the new widths, so it sat between the old and new width differences and was
+  counted as an excursion beyond the new value. Only the periods after the largest departure now count, and
+  the figure reads 0.0001% on that record (lo_phases long deck, tt, schematic).
+- ngspice stops on an .ic of a node that does not exist (".ic syntax error"), so the long deck, which starts
+  the integrator at a rail with ``.ic v(xlo.balance)``, runs only on a generator that has the loop. Its other
+  records were checked on today's generator with that line removed. An .ic written with a parameter follows
+  ``alterparam`` and ``reset`` between the records.
+- Without the loop the image from the conduction windows is -28.5 dB at 48% and 0.8 GHz, -27.5 dB at 48% and
+  1.2 GHz, -27.5 dB at 52% and 0.8 GHz and -25.8 dB at 52% and 1.2 GHz, against the target of 40 dB down, and
+  the settled width difference is 2.3% of a period at the duty ends (lo_phases long deck, tt, schematic of
+  today's generator, .ic removed). The 50% record gives -50.3 dB with 0.16% of width difference.
+- The long deck caught the loop's first cut stalling from the vdd rail at slow and 1.2 GHz (no LO phase
+  switched until 143 ns), and the short deck read 31.2 ns of settling from mid-range at slow against the
+  30 ns row. The revision described under "Width-balance loop" starts every record. The table gives its
+  figures from the two decks (schematic, nominal supply and temperature of each corner). Over the short
+  deck's range points at slow and fast the slowest mid-range settling is 29.5 ns, at slow, 85 C and 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - image_db (dB)
+     - -51.7
+     - -46.5
+     - -53.4
+   * - settle_rail_ns
+     - 76.8
+     - 107.5
+     - 61.5
+   * - overshoot_pct
+     - 12.5
+     - 9.9
+     - 11.7
+   * - width_difference_pct, worst settled (long deck)
+     - 0.094
+     - 0.085
+     - 0.131
+   * - settle_mid_ns
+     - 26.1
+     - 24.5
+     - 22.6
+   * - skew_ps
+     - 0.89
+     - 1.98
+     - 0.51
+
+- The startup bench counts the width balance in settle_ns. Its deck holds no lone switch for the
+  conduction level, so the widths there are taken at vdd/2. At tt the width difference settles
+  33.5 ns after the supply reaches 90% and ends at -0.006% of a period, inside the 104.8 ns of the common
+  modes (startup bench, tt, extracted slices, one signoff sim run). Without the loop it settled at 11.0 ns,
+  when the divider starts, and ended at 0.149%.
+- The model bench first took its 48 and 52% windows from short-deck runs at those duties. From mid-range
+  the loop needs 44 to 46 ns there at tt and up to 79.5 ns at slow, because the duty ends start about 2% of
+  a period further from balance, so a 30 ns allowance left the width difference still moving and the
+  windows were refused. The duty-end runs now get 100 ns before their window (lo_phases deck with
+  settle=100n, tt, slow and fast, schematic with the loop's first cut).
