@@ -987,7 +987,10 @@ Widening or lengthening clock_middle moved the duty by 10 ps or more and widened
 
 The generator draws 12.87 mW at tt against 11.30 mW before (9.75 to 11.18 mW at slow, 13.95 to 15.69 mW at
 fast, both banks in place with the second idle, clk2x at 1.2 GHz). The ss, 85 C, 1.71 V samples keep 0.29 ps
-to the row, so the skew of a sample there is still a close pass.
+to the row, so the skew of a sample there is still a close pass. The image that the widths at vdd/2 leave at
+the worse clk2x duty end moved from 34.3 to 34.7 dB at tt (51%), from 30.6 to 32.4 dB at slow (51%) and from
+32.7 to 31.8 dB at fast (49%) (lo_phases bench, schematic). The model bench, which takes the image from the
+conduction windows, was not rerun with the new sizes.
 
 Clock duty over temperature
 ---------------------------
