@@ -1301,6 +1301,10 @@ LO phase benches for the width-balance loop
      - 1.98
      - 0.51
 
+- With the divider, gates and drivers resized as well (commit c1168fc), tt reads an image 50.5 dB down,
+  74.9 ns from the rails, 17.5% of overshoot at 1.2 GHz, 0.102% of settled width difference and 24.4 ns
+  from mid-range (lo_phases short and long decks, tt, schematic). A short-deck run then costs 35 CPU-s and a
+  long-deck run 322 CPU-s at tt.
 - The startup bench counts the width balance in settle_ns. Its deck holds no lone switch for the
   conduction level, so the widths there are taken at vdd/2. At tt the width difference settles
   33.5 ns after the supply reaches 90% and ends at -0.006% of a period, inside the 104.8 ns of the common
