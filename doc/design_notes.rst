@@ -1217,6 +1217,12 @@ than before, while the lo_reset input inverter was unchanged. Its pMOS, which re
 went from 2 to 1.4 um, which moves the decision point 19 to 33 ps earlier over the corners. A narrower
 (1.2 um) or longer (2/0.3 um) pMOS moves it further but spreads it more, to -68 and -120 ps at slow.
 
+The width-balance loop then moved it earlier again. Its AC-coupled first inverter, biased near its own
+switching point, delays the clock against clk2x at the pins, and with the 1.4 um pMOS the decision point read
+-34.0 ps at tt, -64.5 ps at slow and -22.2 ps at fast, 5.5 ps inside the early edge at slow (lo_alignment
+bench, one run a corner at its own supply and temperature, schematic, commit 65bf676). The pMOS went back up
+to 1.75 um, which gives -17.6, -43.4 and -9.3 ps, at least 19.3 ps inside both edges (same bench and runs).
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
