@@ -810,6 +810,38 @@ before the change and 101.5 ns after it, against 96.6 ns with the second input r
 in both halves of the slice beside the enable nMOS, with its gate taken over the first input's enable tie
 on metal2.
 
+Start-up growth with the second input
+-------------------------------------
+
+Start-up at slow grew from 75.0 to 124.2 ns when the second input came in (CI runs of commits 1b19e46 and
+056fd0f, extracted slices). Four scratch copies of commit 2f299ae traced it, one startup run each at slow on
+the schematic slice (``--schematic --samples 0 --at temp=-20``), with the LNTA control node of slice 1, vcm
+and the header's output saved as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Scratch copy
+     - settle_ns
+   * - as it stood
+     - 112.9
+   * - the disabled LNTA's cm_out held at vss (MN_hold, as above)
+     - 101.5
+   * - second LNTA and second mixer removed
+     - 96.6
+   * - second input removed and the first LNTA's header shorted
+     - 79.6
+
+In every copy the last node to settle is the LNTA output common mode, set by its CMFB control node. That
+node starts near the supply, where the trim is off, and comes down at about 6 mV/ns, the slew that the CMFB
+amplifier's tail current allows into the trim gates and C1. Two things lengthen its way. The header drops 17
+to 24 mV at slow, so the first LNTA needs more trim current and its control node ends at 0.76 V instead of
+0.82 V, which costs about 17 ns. The disabled LNTA's floating cm_out disturbed vcm, which cost the rest, and
+is fixed as the previous entry says. The header's share is kept: it is the price of switching the second
+input off, and the row keeps its margin. No run after the fix was made on the extracted slices before the CI
+run recorded in the README.
+
 CI time with the second input
 -----------------------------
 
