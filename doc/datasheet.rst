@@ -48,7 +48,7 @@ Ports
      - 1 turns the second input on (Cartesian mode), 0 gives the vector-modulator mode, CMOS levels
    * - clk2x
      - input
-     - Clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51%
+     - Clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 48 to 52%, edges of 60 ps or less
    * - lo_reset
      - input
      - Holds the divider in state 0 (lo0 high) while asserted. It is retimed on the rising edge of clk2x,
@@ -72,9 +72,12 @@ form a diamond of weights up to \|w\| = 15 on the axes and 10.6 near 45 degrees.
 all slices in phase. A tone above the LO appears at negative frequency in I + jQ.
 
 The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges.
-At either end of the 49 to 51% range the phases of I and Q differ in width, which leaves an image of -27 to
--38 dB (the model's image at the three corners and both ends). This image sets the cancellation floor of two
-copies, worst at slow with clk2x at 51%.
+A width-balance loop in the LO generator removes that dependence. Matched RC filters average lo0 + lo2 and
+lo1 + lo3 after the drivers, and an integrator drives their difference to zero by moving the switching point
+of the first clock inverter, whose gate is AC-coupled to clk2x. The difference is zero exactly when the I and
+Q phases are equally wide. While lo_reset is asserted the integrator is held at the inverter's own switching
+point, so every start begins within the divider's own error. A threshold moved on a 60 ps edge reaches a few
+percent of duty, so clk2x must stay within 48 to 52%.
 
 Cartesian mode
 --------------
@@ -169,7 +172,7 @@ Operating conditions
    * - IF input
      - 0.4 to 0.6 GHz (LO 0.4 to 0.6 GHz), baseband up to the -3 dB bandwidth
    * - clk2x
-     - 0.8 to 1.2 GHz, duty cycle 49 to 51%, 60 ps edges from 50 ohm in the benches
+     - 0.8 to 1.2 GHz, duty cycle 48 to 52%, 60 ps edges from 50 ohm in the benches
    * - Baseband load
      - 1 pF a side
 

@@ -253,3 +253,81 @@ generator, which is not drawn yet, so its coverage stays open until that cell la
      - The second input comes first, with the slice redrawn. The LO generator with both banks, the TIA,
        the decoder and the bias are drawn afterwards, and the release comes last.
      - The order of the work: the slice is drawn with both inputs (LVS 70 devices and 32 ports).
+
+Review of the width-balance loop and of the CI time
+---------------------------------------------------
+
+The plan for the width-balance loop, and its later cut of the CI time, were reviewed before design with the
+figures of the landed receiver. The cases below are covered by this step. R5-5 (the calibration's main-path
+search) and R7-4 (the Cartesian noise estimate) belong to the calibration and model step and are covered
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - A loop that holds the clock buffer's average at vdd/2 leaves the 0.7% of duty-equivalent error that
+       the latches, gates and drivers add after it, and reads worse than no loop at tt and fast.
+     - serious
+     - The loop senses after the first bank's drivers: matched RC averages of lo0 + lo2 and lo1 + lo3 into
+       an integrator, which is zero exactly when the I and Q widths are equal. No vdd/2 reference.
+     - The lo_image row (lo_phases_long bench) at 48 and 52% and at 0.8 and 1.2 GHz, every corner.
+   * - R5-2
+     - A threshold moved on a 60 ps clk2x ramp reaches only about 2.9% of duty at 0.8 GHz and 4.3% at
+       1.2 GHz, less the 0.7% that the divider already uses, so 45 or 55% cannot be corrected.
+     - serious
+     - The clk2x port accepts 48 to 52% with edges of 60 ps or less.
+     - The lo_phases_long bench at 48 and 52%, at 0.8 and 1.2 GHz; the port table in the README.
+   * - R5-3
+     - An image judged from the widths at vdd/2 reads 2.6 to 4.6 dB better than the model's
+       conduction-window image, and phase and width mismatch plus a 3 mV offset leave about -44 dB even
+       with perfect sensing, so a 45 dB target cannot be met.
+     - serious
+     - The image is judged from the switches' conduction windows with their phases, against 40 dB, and
+       also under mismatch samples at tt, with lo_skew.
+     - The lo_image and lo_image_mismatch rows; the lo_skew_mismatch row (30 samples).
+   * - R5-4
+     - A start-up row that reads only the common modes passes a loop stuck at a rail, and the short
+       lo_phases record cannot show the loop's settling.
+     - serious
+     - Settling rows from either integrator rail and from the mid-range start, and the width difference
+       among the start-up figures.
+     - The lo_settle_rail and lo_settle_mid rows; the startup bench's settle_ns, which is the later of the
+       common modes and the width difference.
+   * - R7-1
+     - lo_reset holds lo0 high through the operating point, so the two averages differ by about 0.9 V and
+       the integrator would start every bench at a rail and settle into the phase bench's first states.
+     - serious
+     - The integrator is held at mid-range while lo_reset is asserted, and settles from there within
+       30 ns. The phase bench keeps its 60 ns first state.
+     - The lo_settle_mid row (lo_phases bench); the before-and-after table of phase, conversion and model
+       gain in the design notes.
+   * - R7-2
+     - An s11 record cut to 40 ns a LO holds one of its two states, and two 20 ns states leave a fit too
+       short to separate the tone, its image and the feedthrough.
+     - serious
+     - The s11 bench keeps 80 ns a LO with both states.
+     - benches/s11.sp as it is; its tran line says what sets its length.
+   * - R7-3
+     - A lo_phases deck whose every record settles the loop, run whole at every point of every row, in the
+       model bench and under faults, costs 100 to 180 CPU-minutes against 40.
+     - serious
+     - A short deck (one settled record at 50%, which serves lo_skew, the overlap, the dead time and their
+       range rows and samples) and a long deck (duty ends, clock frequencies, rail starts and the duty
+       step) run at the three corners and its samples only. The model bench runs only the records it uses.
+     - The CPU time of each bench in the README, from the CI run recorded there.
+   * - R7-5
+     - The stability bench freezes the switches, so the integrator sits at a rail with no small-signal path
+       and the post script would report 180 degrees for the loop.
+     - serious
+     - The loop's margin is judged in the time domain, from the overshoot of the width difference after a
+       clk2x duty step from 48 to 52%, at most 20%, both clock frequencies, every corner. The stability post
+       script fails for a loop whose gain never reaches unity.
+     - The lo_overshoot row (lo_phases_long bench); the stability post script's test with a loop that stays
+       below unity.

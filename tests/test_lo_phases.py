@@ -5,6 +5,8 @@ import pytest
 
 from musaro import blocks, lo, model, model_bench
 from musaro.posts import lo_phases
+from tests.test_model import ideal_parameters
+from tests.test_posts import figures, write_dat
 
 VDD = 1.8
 EDGE = 40e-12
@@ -63,22 +65,6 @@ def conduction_columns(vdd=VDD, threshold=THRESHOLD_V):
     share = np.clip((gate - threshold) / (vdd - threshold), 0, None)
     return {"v-sweep": gate / vdd, "v(probe_gate)": gate, "v(vdd_lo)": np.full_like(gate, vdd),
             "i(vprobe_drain)": -2e-6 * share}
-
-
-def write_dat(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, rows, fmt="%.12e")
-
-
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
 
 
 @pytest.fixture
@@ -144,23 +130,6 @@ def test_image_grows_with_the_width_difference():
     assert large == pytest.approx(small + 20 * math.log10(2), abs=0.1)
 
 
-def ideal_parameters(windows):
-    mixer = np.zeros((4, 2, 4))
-    select = np.zeros((4, 4, 4))
-    for phase in range(4):
-        mixer[phase, 0, phase] = 1
-        mixer[phase, 1, (phase + 2) % 4] = 1
-    for code in range(4):
-        for source in range(4):
-            select[code, (source + code) % 4, source] = 1
-    flat = np.full(4, -800 + 0j)
-    return model.Parameters(
-        gconv=0.5e-3 + 0j, slice_admittance=1 / 750 + 0j, couple_ohm=-8j, gm=2e-3 + 0j, zout_ohm=800 + 0j,
-        tia_freq_hz=np.array([1e6, 1e7, 1e8, 1e9]), tia_zt_ohm=flat, tia_zin_ohm=np.full(4, 30 + 0j),
-        windows_50=windows, windows_48=windows, windows_52=windows, mixer_map=mixer, select_map=select,
-        sigma_gain=0.0, sigma_phase_deg=0.0, lnta_cubic=-1.0, tia_cubic=-1e4, nf_dsb_db=10.0)
-
-
 @pytest.mark.parametrize("widths, delays", [
     ([0.24, 0.26, 0.24, 0.26], (0, 0, 0, 0)),
     ([0.25, 0.25, 0.25, 0.25], (0, 8e-12, 0, -3e-12)),
@@ -175,7 +144,8 @@ def test_image_agrees_with_the_model(widths, delays):
     columns = conduction_columns()
     gate, share = lo.conduction_curve(columns["v(probe_gate)"], columns["i(vprobe_drain)"], VDD)
     windows = lo.conduction_windows(t, phases, gate, share, period, 2 * period, 7 * period)
-    assert lo.image_db(windows) == pytest.approx(model.image_db(ideal_parameters(windows), windows), abs=1e-6)
+    parameters = ideal_parameters(windows_50=windows, windows_48=windows, windows_52=windows)
+    assert lo.image_db(windows) == pytest.approx(model.image_db(parameters, windows), abs=1e-6)
 
 
 def test_image_refuses_garbled_windows():

@@ -174,7 +174,7 @@ item is on signoff/pending, which lists what is not met or not built yet, with i
 | Port | Direction | Description |
 |---|---|---|
 | in_p, in_n | input | IF input, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side, AC-coupled on chip (31 pF a side at tt) |
-| clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 49 to 51% |
+| clk2x | input | clock at twice the LO (0.8 to 1.2 GHz), CMOS levels, duty cycle 48 to 52%, edges of 60 ps or less |
 | lo_reset | input | holds the divider in state 0 (lo0 high) while asserted; retimed on the rising edge of clk2x, and its release must not fall from 70 ps before to 10 ps after a rising clk2x edge at the pins. Copies that must share an LO phase take it from one clk2x-synchronous source common to all of them, with less skew than the clk2x period less that window, and any other reset calls for a new calibration |
 | in2_p, in2_n | input | second IF input for Cartesian combining, 0.4 to 0.6 GHz, differential, matched to 50 ohm a side in Cartesian mode, AC-coupled on chip as the first |
 | cartesian | input | 1 turns the second input on (Cartesian mode), 0 gives the vector-modulator mode; CMOS levels |
