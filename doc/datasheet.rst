@@ -180,7 +180,8 @@ Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 056fd0f on
-2026-12-21, unless a row names another run. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high
+2026-12-21, before the width-balance loop, unless a row names another run. The README gives every row from
+the later CI run of commit 843ea81, with the loop. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high
 R and C) and fast (ff, 1.89 V, 85 C, low R and C). Source says where a figure comes from. Extracted means
 the receiver with the extracted layout of the slice (capacitance only) in all fifteen positions, and the LO
 generator, TIAs, decoders and bias as schematics with estimated wire loads. Model means the Python model
@@ -343,7 +344,9 @@ Rejection is taken at the worse end of the clk2x duty range at each corner: 51% 
 (24.2 against 25.3 dB at tt, 20.5 against 26.7 dB at slow, 22.9 against 25.9 dB at fast). At slow the phase
 widths at 51% leave the model's image 27.2 dB down, so the row clears 20 dB by only 0.49 dB there. The
 images of the two paths cancel only when the interferer reaches both in phase, so the residual image limits
-the 5th percentile, and the 25 dB stretch row is missed at every corner.
+the 5th percentile, and the 25 dB stretch row is missed at every corner. With the width-balance loop the
+duty range is 48 to 52%, and the CI run of commit 843ea81 (recorded in the README) reads 27.8, 27.3 and
+27.9 dB at tt, slow and fast, with the image 50.6, 54.5 and 49.9 dB down at the worse end.
 
 The Cartesian mode is judged by the project's own rows on one transient a corner (cartesian bench), the
 second input's S11 bench and the stability bench with cartesian high, all on the extracted slices.
@@ -462,7 +465,7 @@ models and netlists.
      -
      -
      -
-   * - LO generator, 49% and 51% clk2x
+   * - LO generator, 49% and 51% clk2x (48% and 52%, with the loop settled, since commit 843ea81)
      - Phase windows, so the image at code 0 (49%, 51%)
      - -34.2, -31.9 dB
      - -38.4, -27.2 dB
@@ -505,7 +508,7 @@ attenuator for the code's magnitude. It then searches that code and its eight ne
 attenuator step either way, and the main path's codes 15, 14 + j and 14 - j, by measured power with noise
 in it. Each of the 100 draws (fixed seed) draws both paths' slices, the interferer's relative phase over 360
 degrees and its relative level over one attenuator step, and the image counts in the residual. The same
-100 draws run with the phase windows of each end of the clk2x duty range (49% and 51%), the draws and the
+100 draws run with the phase windows of each end of the clk2x duty range (48% and 52%), the draws and the
 measurement noise taking separate streams of the seed, and rejection_db is the lower of the two 5th
 percentiles.
 

@@ -855,6 +855,88 @@ rows, so its three runs started late and ran nearly alone for the last 20 minute
 README gives the time of each bench. No bench was shortened, since the phase and startup records are set by
 their rows (30 ns a state, a 200 ns start-up record).
 
+Loop stuck at its low rail
+--------------------------
+
+In the CI run of commit 843ea81 the long lo_phases deck gave no figure at slow. In its record that starts the
+integrator at the low rail (``.ic`` on balance, lo_reset released at t = 0) with clk2x at 48% and 0.8 GHz,
+the LO phases switch for about 50 ns and then all four sit at the supply from 60 ns to the end. With balance
+near vss, the AC-coupled clock at the first inverter's gate swings about 0.75 V either side of it and stops
+crossing the inverter's switching point, so the divider freezes. The two averages are then equal, the
+integrator sees no error, and nothing brings balance back. The same record had settled in 78 ns before the
+lo_reset input pMOS went from 1.4 to 1.75 um (one signoff sim run of commit c1168fc), so the start from that
+rail is marginal rather than always stuck. A start with lo_reset asserted begins at mid-range and is not
+affected. The fix, not made yet, is to keep balance inside the range in which the first inverter still
+toggles, for example by clamping the integrator's output or by pulling it towards balance_mid whenever the
+clock stops. The lo_image, lo_settle_rail and lo_overshoot rows stand on signoff/pending until then.
+
+Receiver figures before and after the width-balance loop
+---------------------------------------------------------
+
+The table holds the figures that the loop could move, at tt and slow, on the extracted slices. Before is the
+LO generator of commit 2f299ae, one signoff sim run a bench and corner with the 0.05 fF extraction threshold
+(the phase at tt and slow, the conversion at slow and the model at tt and slow in a scratch copy, the
+conversion at tt in a second copy). After is the CI run of commit 843ea81, whose LO generator also carries
+the resized divider, gates and drivers and the 1.75 um lo_reset input pMOS, and whose slices carry the
+disabled LNTA's hold device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, before / after
+     - tt
+     - slow
+   * - conversion gain (dB)
+     - 17.80 / 17.74
+     - 13.83 / 13.69
+   * - sideband of I + jQ (dB)
+     - 49.96 / 53.35
+     - 39.80 / 55.72
+   * - bandwidth (MHz)
+     - 94.6 / 94.5
+     - 74.6 / 74.6
+   * - phase error (deg)
+     - 0.66 / 0.70
+     - 0.48 / 0.50
+   * - model gain / transistor gain (dB)
+     - 17.84 / 17.80 before, 17.78 / 17.74 after
+     - 13.92 / 13.83 before, 13.80 / 13.71 after
+   * - rejection, worse duty end (dB)
+     - 24.2 / 27.8
+     - 20.5 / 27.3
+
+The sideband at slow rises by 16 dB because the loop removes the width difference that the divider leaves
+at 50% clk2x. Gain falls by 0.06 dB at tt and 0.14 dB at slow, and the phase error moves by 0.02 to 0.04
+degrees. The loop starts every bench from mid-range within the divider's own error, so none of these
+benches needed a longer record. Supply power at tt rose from 50.2 to 52.2 mW (CI runs of commits 056fd0f
+and 843ea81), most of it the resized divider and first driver stage (1.6 mW in the lo_phases bench) and
+0.14 mW the loop.
+
+CI time after the width-balance loop
+------------------------------------
+
+Five changes were made to keep CI inside its limit. The phase, Cartesian, s11 and startup benches set
+``minutes`` (50, 50, 40 and 40), about twice their quiet runs. The project's rows stand longest run first,
+since signoff starts runs in row order after the locked rows. .ci/run runs the slice's configuration beside
+the receiver's. The Cartesian record moved from 310 to 265 ns, with the tone moved to in2 at 200 ns and the
+in2 window from 15 ns after the move. The extraction drops capacitors under 0.05 fF (155 of 473, 0.8 of
+706 fF). On the conversion bench at tt, run side by side on the same machine load with and without the
+threshold (commit 2f299ae, extracted slices), the run took 467 against 496 CPU-seconds, the gain read 17.796
+dB in both, the sideband 49.964 against 49.926 dB, the bandwidth 94.557 against 94.555 MHz and the power
+50.213 against 50.215 mW.
+
+The model bench was not split into a model bench and a model-agreement bench. The locked rows name the bench
+``model`` for both figures (model.rejection_db and model.gain_error_db), so a second bench could hold
+neither, and the decoder fault still reruns the 80 ns receiver run at three corners.
+
+The CI run of commit 843ea81 on a clean clone with an empty HOME took 104.5 minutes on 8 cores, the
+receiver's configuration with seven runs at a time. Its spec check took 82 minutes and about 575
+CPU-minutes, counted from each run folder's first and last file, so slightly over the CPU time where the
+slice's configuration shared the cores. The loop's own runs (the long lo_phases deck, the short deck's 45
+points and the bisection in lo_alignment) added about 85 CPU-minutes, and the faults 21.7 minutes of
+wall time at the end. A 2-core machine would need about 5 hours, more than twice CI's 120-minute limit.
+
 Model input network
 -------------------
 
@@ -1053,7 +1135,7 @@ settled input of the integrator has a sigma of 0.95 mV (2.9 mV at 3 sigma), and 
 in 4 to 39 ns, because the replica's own mismatch adds to the start error. The loop draws 77 uA at tt (51 uA
 at slow, 107 uA at fast), and the replica conducts only in reset. At 1.2 GHz and 50% the generator's power
 rises from 11.33 to 11.74 mW, the slowest lo edge from 53.0 to 53.4 ps, and lo_skew from 0.37 to 0.85 ps.
-The lo_phases bench as it stands (11.8 ns, lo_reset released at 2.1 ns) ends before the loop acts, because
+The lo_phases bench of that time (11.8 ns, lo_reset released at 2.1 ns) ended before the loop acted, because
 the integrator's inputs are held equal until about 12 ns. Its duty-end images therefore still show the
 divider without correction (33.3 dB at 51%, tt), its power rises by 3.3 to 4.2% over the corners and its
 slowest edge by 0.4 to 0.9 ps, and lo_skew reads 1.66, 2.12 and 1.40 ps at tt, slow and fast against 0.39,

@@ -31,12 +31,12 @@ vector-modulator mode in which every row of the specification is judged.
 
 The datasheet, doc/datasheet.rst, describes the receiver and its control logic in full, with the main curves
 and the changes from the reference design. Every figure below comes from the `signoff run` that `.ci/run`
-made on a clean clone of commit 056fd0f on 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
+made on a clean clone of commit 843ea81 on 2026-12-21, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
 -20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The receiver benches (conversion, s11, phase,
 noise, stability, startup, cartesian, s11_in2) and the slice bench simulate the extracted layout of the slice
 (capacitance only, layout/extract.tcl) in all fifteen positions, with the LO generator, TIAs, decoders and
-bias as schematics with estimated wire loads. The block benches (lnta_op, tia_loop, lo_phases, lo_alignment)
-simulate schematics. The model bench runs the Python model on block simulations of the same corner, and
+bias as schematics with estimated wire loads. The block benches (lnta_op, tia_loop, lo_phases,
+lo_phases_long, lo_alignment) simulate schematics. The model bench runs the Python model on block simulations of the same corner, and
 holds its gain to an 80 ns transistor run on the extracted slices. Worst is the worst corner or mismatch
 sample, and the range spans all runs of the row. A row with `at` also runs at the supply and temperature
 ends it names.
@@ -46,26 +46,26 @@ The rows of the specification are judged in the vector-modulator mode (cartesian
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function (sideband of I + jQ) | at least 20 dB | extracted slices | 39.8 dB | slow | 39.8 to 49.9 dB | met |
-| function_typical | at least 20 dB | extracted slices | 49.9 dB | tt | | met |
-| conversion_gain | at least 10 dB | extracted slices | 13.8 dB | slow | 13.8 to 17.9 dB | met |
-| input_match (S11, tones at 0.40, 0.50, 0.60 GHz, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -13.5 dB | fast | -16.0 to -13.5 dB | met |
+| function (sideband of I + jQ) | at least 20 dB | extracted slices | 53.4 dB | tt | 53.4 to 57.4 dB | met |
+| function_typical | at least 20 dB | extracted slices | 53.4 dB | tt | | met |
+| conversion_gain | at least 10 dB | extracted slices | 13.7 dB | slow | 13.7 to 18.0 dB | met |
+| input_match (S11, tones at 0.40, 0.50, 0.60 GHz, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -13.5 dB | fast | -16.2 to -13.5 dB | met |
 | bandwidth | at least 50 MHz | extracted slices | 74.6 MHz | slow | 74.6 to 118.0 MHz | met |
-| phase_error | at most 3 deg | extracted slices | 0.80 deg | fast | 0.48 to 0.80 deg | met |
-| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.70 deg | tt | 0.56 to 0.70 deg | met |
+| phase_error | at most 3 deg | extracted slices | 0.83 deg | fast | 0.50 to 0.83 deg | met |
+| phase_error_mismatch (4 samples) | at most 3 deg | extracted slices | 0.80 deg | tt | 0.57 to 0.80 deg | met |
 | noise_figure (DSB estimate from .noise) | at most 12 dB | extracted slices | 10.7 dB | tt | | met |
-| power | at most 60 mW | extracted slices | 50.2 mW | tt | | met |
+| power | at most 60 mW | extracted slices | 52.2 mW | tt | | met |
 | tia_stability | at least 45 deg | extracted slices | 88.1 deg | slow | 88.1 to 95.4 deg | met |
 | tia_stability_mismatch (3 samples) | at least 45 deg | extracted slices | 92.3 deg | tt | 92.3 to 92.6 deg | met |
-| tia_cm_stability | at least 45 deg | extracted slices | 58.9 deg | tt | 58.9 to 70.2 deg | met |
+| tia_cm_stability | at least 45 deg | extracted slices | 59.0 deg | tt | 59.0 to 70.3 deg | met |
 | lnta_stability | at least 45 deg | extracted slices | 134.6 deg | slow | 134.6 to 138.3 deg | met |
 | lnta_cm_stability | at least 45 deg | extracted slices | 97.3 deg | fast | 97.3 to 100.5 deg | met |
-| startup | at most 150 ns | extracted slices | 124.2 ns | slow | 105.1 to 124.2 ns | met |
-| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 107.1 ns | tt | 105.7 to 107.1 ns | met |
-| rejection (5th percentile of 100 draws, worse clk2x duty end) | at least 20 dB | model | 20.5 dB | slow, 51% | 20.5 to 24.2 dB | met |
-| rejection_stretch | at least 25 dB | model | 20.5 dB | slow | 20.5 to 24.2 dB | missed at every corner (stretch, gates nothing) |
-| iip3_stretch (in-band) | at least -5 dBm | model | -2.6 dBm | slow | -2.6 to 8.6 dBm | met (stretch) |
-| model_agreement (conversion gain) | at most 0.5 dB | model against extracted slices | 0.098 dB | slow | 0.048 to 0.098 dB | met |
+| startup (common modes and LO width balance) | at most 150 ns | extracted slices | 111.4 ns | fast | 96.0 to 111.4 ns | met |
+| startup_mismatch (3 samples) | at most 150 ns | extracted slices | 100.0 ns | tt | 95.1 to 100.0 ns | met |
+| rejection (5th percentile of 100 draws, worse clk2x duty end) | at least 20 dB | model | 27.3 dB | slow | 27.3 to 27.9 dB | met |
+| rejection_stretch | at least 25 dB | model | 27.3 dB | slow | 27.3 to 27.9 dB | met (stretch) |
+| iip3_stretch (in-band) | at least -5 dBm | model | -2.5 dBm | slow | -2.5 to 8.5 dBm | met (stretch) |
+| model_agreement (conversion gain) | at most 0.5 dB | model against extracted slices | 0.095 dB | slow | 0.032 to 0.095 dB | met |
 | logic_bench (testbench failures) | 0 | Icarus, RTL | 0 | | | met |
 | logic_reset (unknown outputs after reset) | 0 | Icarus, RTL | 0 | | | met |
 | logic_routing (routing violations) | 0 | OpenROAD, sky130hd | 0 | | | met |
@@ -76,20 +76,29 @@ The project's own rows in the vector-modulator mode:
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| startup_hot_slow | at most 150 ns | extracted slices | 118.7 ns | slow, 85 C | | met |
-| tia_cm_stability_range (both supply ends) | at least 45 deg | extracted slices | 46.3 deg | slow, 1.89 V | 46.3 to 75.2 deg | met |
+| startup_hot_slow | at most 150 ns | extracted slices | 107.5 ns | slow, 85 C | | met |
+| tia_cm_stability_range (both supply ends) | at least 45 deg | extracted slices | 46.4 deg | slow, 1.89 V | 46.4 to 75.2 deg | met |
 | lnta_cm_loop_gain (both supply ends) | at least 0 dB | extracted slices | 10.4 dB | fast, 1.71 V | 10.4 to 19.5 dB | met |
-| slice_gm (slice bench) | at least 0.31 mS | extracted slice | 0.412 mS | slow | 0.412 to 0.817 mS | met |
+| slice_gm (slice bench) | at least 0.31 mS | extracted slice | 0.406 mS | slow | 0.406 to 0.819 mS | met |
 | lo_alignment, lo_alignment_range | 0 misaligned starts | schematic | 0 | every corner and end | | met |
 | lnta_gm | at least 2.2 mS | schematic | 2.40 mS | slow | 2.40 to 3.50 mS | met |
 | lnta_gm_range | at least 2.2 mS | schematic | 2.32 mS | slow, 85 C, 1.71 V | 2.32 to 4.17 mS | met |
 | lnta_common_mode | within 20 mV of vcm | schematic | -6.7 mV | fast | -6.7 to -2.2 mV | met |
 | lnta_common_mode_range | within 20 mV of vcm | schematic | -7.1 mV | slow, 85 C, 1.89 V | -7.1 to -0.4 mV | met |
-| lnta_common_mode_trim_low (30 samples) | within 20 mV of vcm | schematic | 10.7 mV | fast, 1.71 V | -6.7 to 10.7 mV | met |
+| lnta_common_mode_trim_low (30 samples) | within 20 mV of vcm | schematic | 10.6 mV | fast, 1.71 V | -7.0 to 10.6 mV | met |
 | tia_input_impedance | at most 20 ohm | schematic | 50.2 ohm | slow | 25.4 to 50.2 ohm | missed, on signoff/pending |
-| lo_skew | at most 4.2 ps | schematic | 2.05 ps | slow | 0.39 to 2.05 ps | met |
-| lo_skew_range | at most 4.2 ps | schematic | 2.66 ps | slow, 85 C, 1.71 V | 1.08 to 2.66 ps | met |
-| lo_overlap | 0 ps | schematic | 0 ps | every corner | | met |
+| lo_skew | at most 4.2 ps | schematic | 0.92 ps | tt | 0.46 to 0.92 ps | met |
+| lo_skew_range | at most 4.2 ps | schematic | 1.92 ps | fast, -20 C, 1.71 V | 0.46 to 1.92 ps | met |
+| lo_skew_mismatch (30 samples) | at most 4.2 ps | schematic | 2.44 ps | tt | 0.32 to 2.44 ps | met |
+| lo_overlap (above vdd/2) | 0 ps | schematic | 0 ps | every corner | | met |
+| lo_conduction_overlap, lo_conduction_overlap_range | 0 ps | schematic | 0 ps | every corner and end | | met |
+| lo_dead_time, lo_dead_time_range (at the conduction level) | at most 115 ps | schematic | 100.0 ps | slow, 85 C, 1.71 V | 61.0 to 100.0 ps | met |
+| lo_settle_mid (from the mid-range start, 50%) | at most 30 ns | schematic | 24.4 ns | tt | 7.8 to 24.4 ns | met |
+| lo_image (48 and 52%, 0.8 and 1.2 GHz) | at most -40 dB | schematic | no value at slow | slow | -50.5 dB at tt, -49.5 dB at fast | missed, on signoff/pending |
+| lo_image_mismatch (5 samples) | at most -40 dB | schematic | -46.2 dB | tt | -55.8 to -46.2 dB | met |
+| lo_settle_rail (from either integrator rail) | at most 150 ns | schematic | no value at slow | slow | 74.9 ns at tt, 63.9 ns at fast | missed, on signoff/pending |
+| lo_overshoot (48 to 52% duty step) | at most 20% | schematic | no value at slow | slow | 17.6% at tt, 12.7% at fast | missed, on signoff/pending |
+| lo_reset_decision_early, _late (and at the range ends) | at least 10 ps inside the window | schematic | 19.3 ps (late) | fast | 19.3 to 60.8 ps | met |
 | poly_noise_low, poly_noise_high | 0.9 to 1.1 of 4kTR | schematic | 1.00 | every corner | | met |
 
 The Cartesian mode's rows are the project's own. The second input's gain and phase are compared with the
@@ -97,51 +106,63 @@ first's on one 20 MHz tone moved from in to in2 part-way through one transient a
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| in2_gain_match (in2 over in, cartesian mode) | within 0.5 dB | extracted slices | -0.045 dB | slow | -0.045 to -0.024 dB | met |
-| in2_phase (in2 against in, less 90 deg) | within 2 deg | extracted slices | 0.14 deg | slow | 0.05 to 0.14 deg | met |
-| in2_isolation (in over in2 with cartesian low) | at least 30 dB | extracted slices | 59.9 dB | fast | 59.9 to 60.3 dB | met |
+| in2_gain_match (in2 over in, cartesian mode) | within 0.5 dB | extracted slices | 0.087 dB | slow | 0.002 to 0.087 dB | met |
+| in2_phase (in2 against in, less 90 deg) | within 2 deg | extracted slices | 0.29 deg | slow | 0.04 to 0.29 deg | met |
+| in2_isolation (in over in2 with cartesian low) | at least 30 dB | extracted slices | 59.4 dB | tt | 59.4 to 60.8 dB | met |
 | in2_switch_on (cartesian rising to in2 within 0.5 dB) | at most 200 ns | extracted slices | 60 ns | slow | 52.5 to 60 ns | met |
-| cartesian_power | at most 85 mW | extracted slices | 77.7 mW | tt | | met |
+| cartesian_power | at most 85 mW | extracted slices | 79.9 mW | tt | | met |
 | in2_input_match (S11 of in2, 0.40 and 0.60 GHz, code 0) | at most -10 dB | extracted slices | -14.4 dB | fast | -17.6 to -14.4 dB | met |
 | tia, tia_cm, lnta, lnta_cm margins in cartesian mode | at least 45 deg | extracted slices | 58.9 deg (tia_cm) | tt | 58.9 to 138.3 deg | met |
 | lnta2_stability, lnta2_cm_stability | at least 45 deg | extracted slices | 97.2 deg (lnta2_cm) | fast | 97.2 to 138.3 deg | met |
 
-Supply power is 50.2 mW in the vector-modulator mode and 77.7 mW in Cartesian mode at tt (conversion and
-cartesian benches, extracted slices). The rejection row is taken at the worse end of the clk2x duty range at
-each corner (51% at tt and slow, 49% at fast), and at slow it clears 20 dB by only 0.49 dB, because the
-phase widths at 51% leave the model's image 27.2 dB down there.
+Supply power is 52.2 mW in the vector-modulator mode and 79.9 mW in Cartesian mode at tt (conversion and
+cartesian benches, extracted slices). The rejection row is taken at the worse end of the clk2x duty range
+(48 or 52%) at each corner. A width-balance loop in the LO generator holds the I and Q widths equal, so the
+model's image at the worse duty end is 50.6 dB down at tt, 54.5 dB at slow and 49.9 dB at fast (model
+bench), against 27.2 dB at slow and 51% before the loop, and the rejection row clears 20 dB by 7.3 dB where
+it cleared it by 0.49 dB.
+
+The loop's rows on the long lo_phases deck miss at slow. In the record that starts the integrator at its
+low rail with clk2x at 48% and 0.8 GHz, the first clock inverter stops toggling, all four LO phases sit high
+and the integrator sees no error, so the run gives no figure. The rows stand on signoff/pending with their
+figures at tt and fast. A receiver that starts with lo_reset asserted, as every bench and the port table
+require, begins at mid-range and is not affected (lo_settle_mid, startup), but the loop has no way back from
+its rail once the clock stops, which is a fault of the design and not of the bench.
 
 The drawn slice (signoff/slice.toml) has no error in the PDK's KLayout deck or in Magic's full rules, and
 matches its schematic in netgen (72 devices and 32 ports). Its extraction carries 708 fF of wiring
 capacitance. Its own slice_gm row is met, but is held open on signoff/pending because its bench still holds
 the LO generator, both TIAs, a decoder and the bias, which are not drawn yet, so the same row in
-signoff/musaro.toml stands in. The verdict of both configurations is SIGNOFF OPEN: every failing item is on
-signoff/pending. The four planted faults are caught: a decimal slip on the TIA common-mode compensation capacitor by
-tia_cm_stability (39.2 degrees at slow), crossed select outputs in the phase decoder by rejection (0.22 to
-0.23 dB), a missing via on a CMFB gate in the layout script by LVS (in both LNTAs), and a bit-count compare
-that accepts long frames by logic_bench (4,282 failures).
+signoff/musaro.toml stands in. The slice's configuration ended SIGNOFF OPEN. The receiver's ended SIGNOFF
+FAIL in this run, because the three loop rows that gave no figure at slow were not yet on signoff/pending;
+they were put there after the run, with nothing else changed in the design, so its verdict is expected to
+be SIGNOFF OPEN. The four planted faults are caught: a decimal slip on the TIA common-mode compensation
+capacitor by tia_cm_stability (39.5 degrees at slow), crossed select outputs in the phase decoder by
+rejection (0.22 to 0.23 dB), a missing via on a CMFB gate in the layout script by LVS (in both LNTAs), and a
+bit-count compare that accepts long frames by logic_bench.
 
-The whole CI run took 82.4 minutes on the machine's 8 cores and about 480 CPU-minutes, against the aim of
-30 minutes. It passes the budget because every receiver bench now carries the second input's devices, idle
-in the vector-modulator mode but evaluated at every time point: a 40 ns conversion run on the schematic spent
-114 s in analysis against 68 s before the second input, with about the same number of iterations (12,014
-against 12,379). The table gives
-the time of each bench in this run, summed over its runs (one ngspice thread a run, 8 runs at a time). The
-phase and startup benches pass the budget on their own, because their rows carry mismatch samples (seven
-runs each) and their records are 270 and 200 ns long. The history of earlier CI times is in the design notes.
+The whole CI run took 104.5 minutes on the machine's 8 cores and 603 CPU-minutes, against the aim of 30
+minutes and the 75 minutes planned for this step. Its spec check took 82 minutes and the planted faults,
+which run one after another at the end, 21.7 minutes. The receiver's configuration ran seven runs at a
+time, with the slice's configuration on the eighth core for its first five minutes. .ci/run now gives the
+receiver all eight. The table gives the time of each bench in this run, summed over its runs and counted
+from each run folder's first and last file (one ngspice thread a run). The phase and startup benches carry
+mismatch samples (seven runs each) and records of 270 and 200 ns. The loop's own benches (lo_phases_long,
+the short lo_phases deck at 45 points and the decision search of lo_alignment) add about 85 CPU-minutes. On
+a 2-core machine this CI would need about 5 hours, more than twice CI's limit of 120 minutes. The history of
+earlier CI times is in the design notes.
 
 | Bench | Runs | Minutes | Bench | Runs | Minutes |
 |---|---|---|---|---|---|
-| phase | 7 | 132.7 | s11_in2 | 3 | 15.6 |
-| startup | 7 | 84.5 | lo_alignment | 15 | 10.0 |
-| cartesian | 3 | 61.6 | noise | 3 | 4.8 |
-| s11 | 3 | 45.6 | flow | 1 | 3.8 |
-| stability | 15 | 33.8 | lo_phases | 15 | 2.9 |
-| model | 3 | 27.0 | slice (both configurations) | 6 | 5.2 |
-| conversion | 3 | 25.2 | lnta_op, tia_loop, logic | 49 | 0.8 |
-
-The planted faults took 15 minutes of the run, most of it the model bench at three corners for the decoder
-fault.
+| phase | 7 | 137.2 | conversion | 3 | 24.6 |
+| startup | 7 | 91.0 | s11_in2 | 3 | 18.1 |
+| cartesian | 3 | 62.6 | noise | 3 | 6.8 |
+| s11 | 3 | 44.0 | slice (both configurations) | 6 | 8.3 |
+| stability | 15 | 41.8 | flow | 1 | 3.6 |
+| lo_phases_long | 8 | 40.1 | lnta_op, tia_loop, logic | 49 | 0.9 |
+| model | 3 | 33.1 | | | |
+| lo_alignment | 15 | 32.9 | | | |
+| lo_phases | 45 | 30.3 | | | |
 
 ## Setting up and running
 
