@@ -5,7 +5,7 @@ import pytest
 
 from musaro import blocks, lo, model, model_bench
 from musaro.posts import lo_phases
-from tests.test_model import ideal_parameters
+from tests.test_model import ideal_parameters, scratch_corner
 from tests.test_posts import figures, write_dat
 
 VDD = 1.8
@@ -516,12 +516,7 @@ def test_settled_windows_refuse_a_record_still_settling(tmp_path):
 
 
 def test_model_parameters_reach_the_short_deck(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
-    corner = blocks.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    corner = scratch_corner(tmp_path)
     text = blocks.deck_text(blocks.ROOT / "benches/lo_phases.sp", corner,
                             {"duty": "0.48", "settle": model_bench.DUTY_END_SETTLE})
     lines = text.splitlines()

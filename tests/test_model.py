@@ -359,21 +359,26 @@ def test_record_keeps_the_worse_end_as_the_draws(tmp_path):
     assert (tmp_path / "rejection_draws.csv").read_text().splitlines()[0] == "rejection_db"
 
 
-def test_deck_takes_the_corner_includes(tmp_path):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
+def scratch_corner(folder):
+    """A typical corner whose header and cell netlist are empty files in folder."""
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
-    corner = blocks.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    return blocks.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                          "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+def test_deck_takes_the_corner_includes(tmp_path):
+    corner = scratch_corner(tmp_path)
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include build/netlist/tia.spice\n.include $ROOT/spice/musaro.spice\n"
                     ".param rload=400\nr1 a 0 {rload}\n")
     text = blocks.deck_text(deck, corner, {"rload": "512", "extra": "1"})
     lines = text.splitlines()
     assert lines[0] == "* title"
-    assert lines[1] == f".include {header}"
-    assert lines[2] == f".include {netlist}"
+    assert lines[1] == f".include {corner.header}"
+    assert lines[2] == f".include {corner.netlist}"
     assert "build/netlist" not in text
     assert f".include {blocks.ROOT}/spice/musaro.spice" in lines
     assert ".param rload=512" in lines and ".param extra=1" in lines
