@@ -1284,7 +1284,7 @@ level is the gate voltage at which one mixer switch (nfet_01v8_lvt, 10 um, nf 2,
 reaches 10% of its conductance with its gate at vdd, found by a .dc sweep of that device at the same corner.
 It is 1.591 V at tt, 1.584 V at slow and 1.579 V at fast, and 1.462 V (fast, 85 C, 1.71 V) to 1.712 V (slow,
 -20 C, 1.89 V) at the supply and temperature ends. The measurement is ``conduction_level`` and ``dead_time``
-in musaro/switching.py.
+in musaro/lo.py.
 
 .. list-table::
    :header-rows: 1

@@ -524,3 +524,57 @@ def test_model_parameters_reach_the_short_deck(tmp_path):
     assert ".param duty=0.5" not in lines and ".param settle=30n" not in lines
     assert any(line.startswith(".param fclk=1.2g period={1/fclk}") for line in lines)
     assert any(line.startswith(".csparam stop=") for line in lines)
+
+
+# handovers between phases with linear edges
+
+HANDOVER_PERIOD = 1.6e-9
+HANDOVER_STEP = 0.5e-12
+
+
+def ramp_phases(gaps, edge=40e-12, periods=4):
+    """Four phases whose linear edges leave gaps[r] (s) at mid-swing from lo(r) falling to lo(r+1) rising."""
+    t = np.arange(0, periods * HANDOVER_PERIOD + HANDOVER_STEP / 2, HANDOVER_STEP)
+    phases = []
+    for index in range(4):
+        rise = 0.2e-9 + index * HANDOVER_PERIOD / 4 + gaps[(index - 1) % 4] / 2
+        fall = 0.2e-9 + (index + 1) * HANDOVER_PERIOD / 4 - gaps[index] / 2
+        x = np.zeros_like(t)
+        for shift in HANDOVER_PERIOD * np.arange(-1, periods + 1):
+            up = np.clip((t - rise - shift + edge / 2) / edge, 0, 1)
+            down = np.clip((fall + shift + edge / 2 - t) / edge, 0, 1)
+            x = np.maximum(x, np.minimum(up, down))
+        phases.append(VDD * x)
+    return t, phases
+
+
+def test_conduction_level_interpolates_the_tenth_of_a_linear_switch():
+    gate = np.linspace(0, 1.8, 181)
+    share = np.clip(gate - 1.0, 0, None) / 0.8
+    # 10% of the on conductance is reached 0.08 V above the 1.0 V threshold
+    assert lo.conduction_level(gate, share) == pytest.approx(1.08, abs=1e-9)
+    assert lo.conduction_level(gate, share, 0.5) == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_dead_time_takes_the_longest_handover(worst):
+    gaps = [20e-12] * 4
+    gaps[worst] = 50e-12
+    t, phases = ramp_phases(gaps)
+    start, stop = 0.4e-9, 0.4e-9 + 3 * HANDOVER_PERIOD
+    # at the top 90% of the swing each edge adds 0.4 of its 40 ps
+    dead = lo.dead_time(t, phases, 0.9 * VDD, HANDOVER_PERIOD, start, stop)
+    assert dead == pytest.approx(50e-12 + 2 * 0.4 * 40e-12, abs=0.2e-12)
+    mid = lo.dead_time(t, phases, VDD / 2, HANDOVER_PERIOD, start, stop)
+    assert mid == pytest.approx(50e-12, abs=0.2e-12)
+
+
+def test_dead_time_of_overlapping_phases_depends_on_the_level():
+    t, phases = ramp_phases([-30e-12] * 4)
+    start, stop = 0.4e-9, 0.4e-9 + 3 * HANDOVER_PERIOD
+    assert lo.dead_time(t, phases, VDD / 2, HANDOVER_PERIOD, start, stop) == 0
+    # the same phases seen near the top of the swing leave a gap
+    assert lo.dead_time(t, phases, 0.95 * VDD, HANDOVER_PERIOD, start, stop) == (
+        pytest.approx(-30e-12 + 2 * 0.45 * 40e-12, abs=0.2e-12))
+    with pytest.raises(lo.LoError, match="four"):
+        lo.dead_time(t, phases[:3], VDD / 2, HANDOVER_PERIOD, start, stop)
