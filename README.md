@@ -210,10 +210,11 @@ code 1 multiplies by +j, because its mixer takes lo3, lo0, lo1 and lo2 where the
 
 The duty cycle of clk2x sets the widths of the four LO phases, because the divider uses both of its edges. At
 49% the I and Q gains differ by 0.25 dB and the image is 36.8 dB down, and at 51% by 0.34 dB with the image
-34.3 dB down (lo_phases bench, tt, schematic, widths at vdd/2, in the CI run named under Results). The
-width-balance loop in the LO generator now holds the I and Q widths equal. Judged from the switches'
-conduction windows at 48 and 52% and at 0.8 and 1.2 GHz, the image is at least 51.7 dB down at tt, 46.5 dB at
-slow and 53.4 dB at fast (lo_phases_long bench, schematic, one signoff sim run a corner, outside CI).
+34.3 dB down without correction (lo_phases bench, tt, schematic, widths at vdd/2, CI run of commit 056fd0f).
+The width-balance loop in the LO generator now holds the I and Q widths equal. Judged from the switches'
+conduction windows at 48 and 52% and at 0.8 and 1.2 GHz, the image is 50.5 dB down at tt and 49.5 dB at fast
+(lo_phases_long bench, schematic, CI run of commit 843ea81). At slow that run gave no figure, because the
+loop stuck at its low rail in one record (see Results).
 
 ## Slice layout
 
