@@ -595,4 +595,6 @@ power-based calibration are the same. These parts were changed:
        typical on-resistance at the slow corner.
    * - Inputs
      - Two inputs for Cartesian combining (section III-D)
-     - One input. The second input is later work.
+     - Two inputs, as in the reference. The second has its own LNTA and mixer in every slice, is put 90
+       degrees ahead of the first by the LO phases its mixer takes, and is off in the vector-modulator
+       mode (cartesian low).
