@@ -604,7 +604,7 @@ device in the front end. It still fails on a term that matches no group. The est
 extracted slices against 10.65 dB on the schematic at tt.
 
 CI time with the extracted slice
--------------------------------
+--------------------------------
 
 The first whole CI run with the extracted slice in all fifteen positions took 38 minutes and 248
 CPU-minutes on 8 cores (commit 5287286), against the 30 minutes that CI aims at and the 1.3 times the
@@ -936,6 +936,15 @@ CPU-minutes, counted from each run folder's first and last file, so slightly ove
 slice's configuration shared the cores. The loop's own runs (the long lo_phases deck, the short deck's 45
 points and the bisection in lo_alignment) added about 85 CPU-minutes, and the faults 21.7 minutes of
 wall time at the end. A 2-core machine would need about 5 hours, more than twice CI's 120-minute limit.
+
+The CI run of commit 12d3547, a day later with the same benches and netlists and the receiver's
+configuration on all 8 cores, took 45.5 minutes: 36.8 for the spec check (292 CPU-minutes, counted the same
+way) and 8.1 for the faults (15 CPU-minutes). Every bench took about half its earlier time (phase 82.2
+against 137.2 CPU-minutes, startup 48.5 against 91.0), and the loop's own runs 36 CPU-minutes; the cause of
+the factor of two was not traced. Every figure the README prints agreed between the two runs except the
+sideband of I + jQ at tt, 53.4 against 55.4 dB, which a single conversion run at tt repeated at 55.4 dB on
+the second run's machine. A 2-core machine would need about 2.6 hours at the second run's speed, still over
+CI's 120-minute limit.
 
 Model input network
 -------------------
