@@ -181,7 +181,7 @@ Performance
 
 Every figure below comes from the ``signoff run`` of ``.ci/run`` on a clean clone of commit 056fd0f on
 2026-12-21, before the width-balance loop, unless a row names another run. The README gives every row from
-the later CI run of commit ca2d679, with the loop. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high
+the later CI run of commit eb5ab2e, with the loop. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -20 C, high
 R and C) and fast (ff, 1.89 V, 85 C, low R and C). Source says where a figure comes from. Extracted means
 the receiver with the extracted layout of the slice (capacitance only) in all fifteen positions, and the LO
 generator, TIAs, decoders and bias as schematics with estimated wire loads. Model means the Python model
@@ -345,7 +345,7 @@ Rejection is taken at the worse end of the clk2x duty range at each corner: 51% 
 widths at 51% leave the model's image 27.2 dB down, so the row clears 20 dB by only 0.49 dB there. The
 images of the two paths cancel only when the interferer reaches both in phase, so the residual image limits
 the 5th percentile, and the 25 dB stretch row is missed at every corner. With the width-balance loop the
-duty range is 48 to 52%, and the CI runs of commits 843ea81 and ca2d679 (the second recorded in the README)
+duty range is 48 to 52%, and the CI runs of commits 843ea81 and eb5ab2e (the second recorded in the README)
 read 27.8, 27.3 and 27.9 dB at tt, slow and fast, with the image 50.6, 54.5 and 49.9 dB down at the worse end.
 
 The Cartesian mode is judged by the project's own rows on one transient a corner (cartesian bench), the

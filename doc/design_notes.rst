@@ -937,21 +937,23 @@ slice's configuration shared the cores. The loop's own runs (the long lo_phases 
 points and the bisection in lo_alignment) added about 85 CPU-minutes, and the faults 21.7 minutes of
 wall time at the end. A 2-core machine would need about 5 hours, more than twice CI's 120-minute limit.
 
-The CI runs of commits 12d3547 and ca2d679, a day later with the same benches and netlists and the
-receiver's configuration on all 8 cores, took 45.5 and 40.1 minutes: 36.8 and 32.2 for the spec check (292
-and 256 CPU-minutes, counted the same way) and 8.1 and 7.4 for the faults. Every bench took about half its
-earlier time (phase 82.2 and 70.7 against 137.2 CPU-minutes), and the loop's own runs about 35 CPU-minutes;
-the cause of the factor of two was not traced. A 2-core machine would need about 2.3 hours at the faster
-run's speed, still over CI's 120-minute limit.
+The CI runs of commits 12d3547, ca2d679 and eb5ab2e, a day later on one machine with the same benches and
+netlists and the receiver's configuration on all 8 cores, took 45.5, 40.1 and 43.8 minutes: 36.8, 32.2 and
+33.0 for the spec check (292, 256 and 261 CPU-minutes, counted the same way) and 8.1, 7.4 and 10.4 for the
+faults. Every bench took about half its time in the run of commit 843ea81 (phase 82.2, 70.7 and 72.3
+against 137.2 CPU-minutes), and the loop's own runs about 35 CPU-minutes; the cause of the factor of two was
+not traced. A 2-core machine would need about 2.4 hours at the speed of the last run, still over CI's
+120-minute limit.
 
 Extraction order
 ----------------
 
-The sideband of I + jQ at tt read 53.4, 55.4 and 53.5 dB in the CI runs of commits 843ea81, 12d3547 and
-ca2d679, from the same layout and benches, while every other printed figure agreed. Magic's ext2spice writes
-the extracted capacitors in a different order on each run. Between the last two runs the slice's netlist
-held the same 322 capacitors with the same values and no other difference, and the conversion decks were
-identical, so the order alone, through ngspice's round-off, moves the image, which sits about 55 dB below
+The sideband of I + jQ at tt read 53.4, 55.4, 53.5 and 53.4 dB in the CI runs of commits 843ea81, 12d3547,
+ca2d679 and eb5ab2e, from the same layout and benches, while every other printed figure agreed; a single
+conversion run at tt on the extraction of the 12d3547 run read 55.4 dB again. Magic's ext2spice writes the
+extracted capacitors in a different order on each run. Between each pair of the last three runs the slice's
+netlist held the same 322 capacitors with the same values and no other difference, and the conversion decks
+were identical, so the order alone, through ngspice's round-off, moves the image, which sits about 55 dB below
 the wanted sideband. The same runs differ in the fourth or fifth digit of the bandwidth, the phase error at
 tt, the power, slice_gm and model_agreement. The fix, not made yet, is to write the capacitors in a fixed
 order (sorted by their nodes, then renumbered) in the post-processing of layout/extract.tcl, so that every run

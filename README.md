@@ -31,7 +31,7 @@ vector-modulator mode in which every row of the specification is judged.
 
 The datasheet, doc/datasheet.rst, describes the receiver and its control logic in full, with the main curves
 and the changes from the reference design. Every figure below comes from the `signoff run` that `.ci/run`
-made on a clean clone of commit ca2d679 on 2026-12-22, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
+made on a clean clone of commit eb5ab2e on 2026-12-22, at the corners tt (1.8 V, 27 C), slow (ss, 1.71 V,
 -20 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). The receiver benches (conversion, s11, phase,
 noise, stability, startup, cartesian, s11_in2) and the slice bench simulate the extracted layout of the slice
 (capacitance only, layout/extract.tcl) in all fifteen positions, with the LO generator, TIAs, decoders and
@@ -46,8 +46,8 @@ The rows of the specification are judged in the vector-modulator mode (cartesian
 
 | Row | Limit | Netlist | Worst | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function (sideband of I + jQ) | at least 20 dB | extracted slices | 53.5 dB | tt | 53.5 to 57.4 dB | met |
-| function_typical | at least 20 dB | extracted slices | 53.5 dB | tt | | met |
+| function (sideband of I + jQ) | at least 20 dB | extracted slices | 53.4 dB | tt | 53.4 to 57.4 dB | met |
+| function_typical | at least 20 dB | extracted slices | 53.4 dB | tt | | met |
 | conversion_gain | at least 10 dB | extracted slices | 13.7 dB | slow | 13.7 to 18.0 dB | met |
 | input_match (S11, tones at 0.40, 0.50, 0.60 GHz, code 0 and \|w\| = 1) | at most -10 dB | extracted slices | -13.5 dB | fast | -16.2 to -13.5 dB | met |
 | bandwidth | at least 50 MHz | extracted slices | 74.6 MHz | slow | 74.6 to 118.0 MHz | met |
@@ -72,16 +72,10 @@ The rows of the specification are judged in the vector-modulator mode (cartesian
 | logic_setup (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 13.50 ns | | | met |
 | logic_hold (worst of slow and fast, 5% derate) | at least 0 ns | OpenROAD, sky130hd | 0.26 ns | fast | | met |
 
-The sideband of I + jQ at tt does not repeat from one CI run to the next: it read 53.4 dB in the CI run of
-commit 843ea81, 55.4 dB in that of commit 12d3547 and 53.5 dB in this one, from the same layout, netlists
-and benches (a single conversion run at tt on the extraction of the 12d3547 run read 55.4 dB again). Magic
-writes the slice's extracted capacitors in a different order on each extraction. Between the last two runs
-the slice's netlist held the same 322 capacitors with the same values and differed in nothing else, and the
-bench decks were identical, so the order of the capacitors alone, through ngspice's round-off, moves an image
-that sits about 55 dB below the wanted sideband. The other figures moved only in the fourth or fifth digit
-(bandwidth, phase error at tt, power, slice_gm, model_agreement), below what these tables print, and the
-function row keeps more than 30 dB of margin. Writing the capacitors in a fixed order in layout/extract.tcl
-would make the runs repeat; that is not done yet.
+The sideband of I + jQ at tt does not repeat from one CI run to the next: four CI runs of the same layout and
+benches read 53.4 to 55.4 dB, because Magic writes the slice's extracted capacitors in a different order on
+each extraction (design notes, "Extraction order"). Every other figure in these tables repeated to the
+digits printed. The fix, a fixed order in layout/extract.tcl, is not made yet.
 
 The project's own rows in the vector-modulator mode:
 
@@ -150,29 +144,27 @@ capacitor by tia_cm_stability (39.5 degrees at slow), crossed select outputs in 
 rejection (0.22 to 0.23 dB), a missing via on a CMFB gate in the layout script by LVS (in both LNTAs), and a
 bit-count compare that accepts long frames by logic_bench.
 
-The whole CI run took 40.1 minutes on the machine's 8 cores: 32 seconds to build the netlists and the layout
-and run `make test`, 32.2 minutes for the receiver's spec check and 7.4 minutes for its planted faults,
+The whole CI run took 43.8 minutes on the machine's 8 cores: 26 seconds to build the netlists and the layout
+and run `make test`, 33.0 minutes for the receiver's spec check and 10.4 minutes for its planted faults,
 which run one after another at the end. The slice's configuration ran beside it on one more core for its
-first two minutes. The spec check took 256 CPU-minutes, counted from each run folder's first and last file
-(one ngspice thread a run), and the faults 13.5 (11.1 of them the decoder fault's three model runs). The
+first two minutes. The spec check took 261 CPU-minutes, counted from each run folder's first and last file
+(one ngspice thread a run), and the faults 19 (16.0 of them the decoder fault's three model runs). The
 table gives the time of each bench, summed over its runs. The phase and startup benches carry mismatch
 samples (seven runs each) and records of 270 and 200 ns. The loop's own benches (lo_phases_long, the short
-lo_phases deck at 45 points and the decision search of lo_alignment) add about 35 CPU-minutes. A 2-core
-machine would need about 2.3 hours, more than CI's limit of 120 minutes. The same benches took 292
-CPU-minutes in the CI run of commit 12d3547 on the same machine an hour earlier, and 603 CPU-minutes and
-104.5 minutes of wall time in the CI run of commit 843ea81 a day earlier; the cause of those differences
-was not traced. The history of CI times is in the design notes.
+lo_phases deck at 45 points and the decision search of lo_alignment) add about 36 CPU-minutes. A 2-core
+machine would need about 2.4 hours, more than CI's limit of 120 minutes. The history of CI times, and how
+they varied between runs of the same benches, is in the design notes.
 
 | Bench | Runs | Minutes | Bench | Runs | Minutes |
 |---|---|---|---|---|---|
-| phase | 7 | 70.7 | lo_phases | 45 | 10.4 |
-| startup | 7 | 39.1 | lo_alignment | 15 | 9.2 |
-| s11 | 3 | 27.4 | s11_in2 | 3 | 7.7 |
-| cartesian | 3 | 27.4 | slice (both configurations) | 6 | 3.6 |
-| lo_phases_long | 8 | 15.5 | noise | 3 | 2.4 |
-| conversion | 3 | 15.3 | flow | 1 | 1.4 |
-| model | 3 | 14.6 | lnta_op, tia_loop, logic | 49 | 0.4 |
-| stability | 15 | 13.1 | | | |
+| phase | 7 | 72.3 | lo_phases | 45 | 11.5 |
+| startup | 7 | 44.2 | lo_alignment | 15 | 10.1 |
+| cartesian | 3 | 26.8 | s11_in2 | 3 | 7.3 |
+| s11 | 3 | 25.3 | slice (both configurations) | 6 | 3.3 |
+| conversion | 3 | 15.1 | noise | 3 | 2.0 |
+| model | 3 | 15.1 | flow | 1 | 1.4 |
+| lo_phases_long | 8 | 14.4 | lnta_op, tia_loop, logic | 49 | 0.4 |
+| stability | 15 | 13.9 | | | |
 
 ## Setting up and running
 
@@ -223,7 +215,7 @@ The duty cycle of clk2x sets the widths of the four LO phases, because the divid
 34.3 dB down without correction (lo_phases bench, tt, schematic, widths at vdd/2, CI run of commit 056fd0f).
 The width-balance loop in the LO generator now holds the I and Q widths equal. Judged from the switches'
 conduction windows at 48 and 52% and at 0.8 and 1.2 GHz, the image is 50.5 dB down at tt and 49.5 dB at fast
-(lo_phases_long bench, schematic, CI runs of commits 843ea81 and ca2d679). At slow neither run gave a figure, because the
+(lo_phases_long bench, schematic, CI runs of commits 843ea81 and eb5ab2e). At slow neither run gave a figure, because the
 loop stuck at its low rail in one record (see Results).
 
 ## Slice layout
